@@ -1,0 +1,39 @@
+# pollcountpixel build, simulation and checks
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test check signoff pending clean
+all: rtl
+
+include rtl/rtl.mk
+include sizing/sizing.mk
+
+# MAIN CHANNEL BENCH AT TYPICAL
+sim: all
+	signoff sim signoff/channel.toml train --corner tt
+
+# OWN TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+# Every configuration runs whole; the verdict is the last line of each run.
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: all sizing test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

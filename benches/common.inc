@@ -1,0 +1,8 @@
+* frame
+.param period=5n
+
+* threshold above the baseline, referred to vssa
+.param vth=4.8m
+
+* test step on the injection capacitor
+.param vtest=53m

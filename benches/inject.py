@@ -1,0 +1,20 @@
+import os
+
+from frames import WaveformError, count_at, fail, read_count, say
+
+INJECTIONS_READ = 224.9e-9
+EMPTY_READ = 384.9e-9
+
+
+def main(folder, vdd):
+    bits = read_count(os.path.join(folder, "count.txt"))
+    after_injections = count_at(bits, INJECTIONS_READ, vdd)
+    say("count_on", after_injections)
+    say("count_off", count_at(bits, EMPTY_READ, vdd) - after_injections)
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, WaveformError) as error:
+        fail(str(error))

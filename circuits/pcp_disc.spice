@@ -1,0 +1,121 @@
+* FRONT END
+.subckt pcp_disc_tswitch outer inner on off vb vssa
+* nfets only: at vb the pfet of a transmission gate has under 1.1 V of gate drive and stays off
+xs1 outer on middle vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, it loads A2's output
+xs2 middle on inner vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 kohm at vb, ss; its injection is matched on both plates
+xs3 middle off vb vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the midpoint at vb, so xs2 leaks with no drain-source voltage
+cwire middle vssa 1f
+.ends pcp_disc_tswitch
+
+.subckt pcp_disc_front inp vth az_fb az_fb_b az_ref az_ref_b vb feedback plus minus vssa
+* storage capacitors
+xcplus plus inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+xcminus minus minus_outer sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+
+* inner plates
+xfeedback feedback minus az_fb az_fb_b vb vssa pcp_disc_tswitch
+xbaseline vb plus az_fb az_fb_b vb vssa pcp_disc_tswitch
+
+* outer plates, released one frame after the inner plates
+xsinp inp az_ref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 kohm, far below the shaper's 14 kohm
+xsref minus_outer az_ref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvth minus_outer az_ref_b vth vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads, with the MIM bottom plate to substrate on the outer nodes
+cwplus plus vssa 4f
+cwminus minus vssa 4f
+cwinp inp vssa 8f
+cwouter minus_outer vssa 8f
+.ends pcp_disc_front
+
+* PRE-AMPLIFIER
+.subckt pcp_disc_amp plus minus out common common_sense vb vbp vbn vdda vssa
+
+* A1 tail bias
+* The tail has only about 0.1 V at ss (vb is 0.70 V), so its diode sees the same drain voltage:
+* xtailcopy, one input device at the pair's density, holds the diode's drain at a copy of the tail.
+xtailbias tail_gate vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xtailcopy tail_gate vb tail_copy tail_copy sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xtaildiode tail_copy tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ two units: tail bias and reference
+xtail tail tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w=56 l=2 nf=14 ad=16.2 as=16.2 pd=120 ps=120 $ 3.5 times the diode, 14 uA
+
+* cascode gate
+* tail copy, plus 0.16 V across the resistor, plus a cascode replica, leaves the pair 0.15 V
+xrefsource reference vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, returns through the tail diode
+xrefdiode reference reference ref_low vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode density
+xrefmargin ref_low tail_copy vssa sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 kohm
+
+* A1 input pair
+* bulk on the tail (isolated p-well) and weak inversion, gm/ID near 25 from the sizing tables,
+* so the pair fits under vb; 0.15 um length keeps the plates' load and the input capacitance low
+xinplus drain_minus plus tail tail sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=7.83 pd=22.7 ps=34.0 $ 7 uA
+xinminus drain_plus minus tail tail sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=7.83 pd=22.7 ps=34.0 $ 7 uA
+* cascodes keep the pair's 28 fF of gate-drain overlap off the outputs
+xcasminus out_minus reference drain_minus vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasplus out_plus reference drain_plus vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* A1 loads
+xfixminus out_minus vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7 $ three units of the 7 uA
+xfixplus out_plus vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7 $ three units of the 7 uA
+xctlminus out_minus cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA, 0 to 2 uA of CMFB range
+xctlplus out_plus cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA, 0 to 2 uA of CMFB range
+xrdminus out_minus common vssa sky130_fd_pr__res_high_po w=0.35 l=55 $ 55 kohm, gain near 7
+xrdplus out_plus common vssa sky130_fd_pr__res_high_po w=0.35 l=55 $ 55 kohm, gain near 7
+
+* CMFB
+* output common mode held at the cascode gate voltage, near 1 V
+xcmtail cm_tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xcmref cmfb reference cm_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmsense vdda common_sense cm_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmdiode cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short and narrow, keeps the mirror pole high
+
+* A2
+xa2tail tail2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=31 ps=31 $ 24 uA, the most of the budget: A2 carries the slowest pole
+xa2plus mirror out_plus tail2 vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ gm/ID near 17
+xa2minus out out_minus tail2 vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ gm/ID near 17
+* half-size dummy with source and drain on out cancels the Miller load of xa2minus on A1
+xa2neutral out out_plus out vssa sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.36 as=0.36 pd=3.08 ps=3.08
+* mirror density close to that of the decision inverter's pfet at its trip, so out rests within 0.1 V of vb
+xa2diode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2load out mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2gain out mirror vssa sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm across the mirror, gain near 5.5
+
+cwoutp out_plus vssa 1f
+cwoutm out_minus vssa 1f
+cwout out vssa 1f
+.ends pcp_disc_amp
+
+* DECISION
+.subckt pcp_disc_decide in az_fb az_ref hit vdda vssa
+* first inverter, the size of the vb replica
+xinvn decision in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvp decision in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* second inverter, minimum size: at ss the first inverter has 0.4 uA at its trip
+xsecondn fire decision vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsecondp fire decision vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* idle = neither phase asserted
+xidlen1 idle az_fb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidlen2 idle az_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidlep1 idle_mid az_fb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xidlep2 idle az_ref idle_mid vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* hit = fire and idle
+xgaten1 hit_b fire gate_mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgaten2 gate_mid idle vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatep1 hit_b fire vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgatep2 hit_b idle vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoutn hit hit_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xoutp hit hit_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the clock gate and its wire
+
+cwdecision decision vssa 0.5f
+cwfire fire vssa 0.5f
+.ends pcp_disc_decide
+
+* DISCRIMINATOR
+.subckt pcp_disc inp vth az_fb az_fb_b az_ref az_ref_b vb vbp vbn vdda vssa hit
+xfront inp vth az_fb az_fb_b az_ref az_ref_b vb amp_out plus minus vssa pcp_disc_front
+xamp plus minus amp_out common common vb vbp vbn vdda vssa pcp_disc_amp
+xdecide amp_out az_fb az_ref hit vdda vssa pcp_disc_decide
+.ends pcp_disc
