@@ -1,5 +1,8 @@
 * SUPPLIES
-vdda vdda 0 {vdd}
+* vdda can step by {vdd_step} at {vdd_step_at}, through a series source that is 0 V otherwise
+.param vdd_step=0 vdd_step_at=1u
+vdda vdda_source 0 {vdd}
+vdda_step vdda vdda_source pwl(0 0 {vdd_step_at} 0 {vdd_step_at+1n} {vdd_step})
 vddd vddd 0 {vddd}
 
 * CHANNEL

@@ -5,7 +5,7 @@ phase margin of the discriminator's common-mode feedback loop
 * (common) and the error amplifier's gate (sense).
 .include $ROOT/circuits/pcp_disc.spice
 vdda vdda 0 {vdd}
-xbias vbp vbn vb vdda 0 pcp_bias
+xbias vbp vbn vb vdda 0 az_fb az_fb_b pcp_bias
 
 * PHASES AND SOURCES
 vazfb az_fb 0 {vdd}

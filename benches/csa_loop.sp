@@ -1,7 +1,7 @@
 charge amplifier loop gain in integration and in reset
 .include $ROOT/benches/common.inc
 vdda vdda 0 {vdd}
-xbias vbp vbn vb vdda 0 pcp_bias
+xbias vbp vbn vb vdda 0 vdda 0 pcp_bias
 von on 0 {vdd}
 
 * The loop is broken at the CSA input. Each mode has two copies: in one the input is driven through

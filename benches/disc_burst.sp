@@ -10,7 +10,7 @@ hit delays of the discriminator on a lone hit and on a three-hit burst
 
 vdda vdda 0 {vdd}
 vbias vbias 0 {vdd}
-xbias vbp vbn vb vbias 0 pcp_bias
+xbias vbp vbn vb vbias 0 az_fb az_fb_b pcp_bias
 vcsa csa_out 0 pwl(0 0
 + 40.00n 0.000m 40.25n 0.000m 40.50n 0.000m 40.75n 0.000m 41.00n 0.000m 41.25n 0.149m 41.50n
 + 0.761m 41.75n 2.035m 42.00n 3.885m 42.25n 6.212m 42.50n 8.750m 42.75n 11.350m 43.00n 13.996m

@@ -1,7 +1,7 @@
 noise at the shaper output during a frame
 .include $ROOT/benches/common.inc
 vdda vdda 0 {vdd}
-xbias vbp vbn vb vdda 0 pcp_bias
+xbias vbp vbn vb vdda 0 vdda 0 pcp_bias
 
 * FRONT END IN ITS COUNTING STATE
 * ngspice has no periodic noise analysis, so the frame is taken as the reset switch held open. A noiseless

@@ -7,7 +7,7 @@ residual input offset of the discriminator after auto-zero
 .include $ROOT/benches/disc_phases.inc
 
 vdda vdda 0 {vdd}
-xbias vbp vbn vb vdda 0 pcp_bias
+xbias vbp vbn vb vdda 0 az_fb az_fb_b pcp_bias
 * ramp through the shaper's 14 kohm, with its 110 fF to the CSA output at ground
 vramp ramp 0 pwl(0 -4m {ramp_start} -4m {ramp_end} 4m)
 rshaper ramp inp 14k

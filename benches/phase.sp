@@ -4,7 +4,7 @@ phase generator timing and power
 * The bias has its own source, so the phase generator's current is measured alone.
 vphase vdda 0 {vdd}
 vbias vdda_bias 0 {vdd}
-xbias vbp vbn vb vdda_bias 0 pcp_bias
+xbias vbp vbn vb vdda_bias 0 vdda_bias 0 pcp_bias
 cbaseline vb 0 100f
 
 * INPUTS

@@ -22,8 +22,8 @@ ihit in 0 pulse(0 89n 66n 50p 50p 1.75n 5n)
 run
 meas tran vdda_current avg i(vdda) from=70n to=170n
 meas tran vddd_current avg i(vddd) from=70n to=170n
-let vdda_uw = -vdda_current * vdd * 1e6
-let vddd_uw = -vddd_current * vddd * 1e6
+let vdda_uw = -vdda_current * @vdda[dc] * 1e6
+let vddd_uw = -vddd_current * @vddd[dc] * 1e6
 let power_uw = vdda_uw + vddd_uw
 print vdda_uw vddd_uw power_uw
 .endc

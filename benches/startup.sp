@@ -6,7 +6,7 @@ bias start-up from a supply ramp
 vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsupply supply vdda 10
 vsense_bias vdda vdda_bias 0
-xbias vbp vbn vb vdda_bias 0 pcp_bias
+xbias vbp vbn vb vdda_bias 0 vdda_bias 0 pcp_bias
 
 * UNIT MIRRORS
 xmn sense_n vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,4 +1,4 @@
-.subckt pcp_bias vbp vbn vb vdda vssa
+.subckt pcp_bias vbp vbn vb vdda vssa vb_on vb_on_b
 
 * CONSTANT-GM CORE
 * unit devices, so every consumer mirrors these exactly
@@ -24,9 +24,13 @@ xcn vbn vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20    ; 0.8 pF, rolls the core no
 xcp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * BASELINE REPLICA
-* exact copy of the discriminator's first decision inverter, input tied to output
-xmvn vb vb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmvp vb vb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* exact copy of the discriminator's first decision inverter, input tied to output.
+* It draws about 45 uA at its trip, so it is powered only while vb_on (the feedback phase of
+* auto-zero) is high: vb is read by the plates only then, and xcb holds it between refreshes.
+xmvn vb vb replica_n vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmvp vb vb replica_p vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+xmvnon replica_n vb_on vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6    ; wide: a few mV of drop, under 0.1 mV at the input after A1 x A2
+xmvpon replica_p vb_on_b vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; wide, as the nfet switch
 xcb vb vssa sky130_fd_pr__cap_mim_m3_1 w=34 l=34    ; 2.3 pF, at least 2 pF at the low-cap corner
 
 .ends pcp_bias

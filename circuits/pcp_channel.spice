@@ -3,7 +3,7 @@
 + hit vdda vssa vddd vssd
 
 * ANALOG BLOCKS
-xbias vbp vbn vb vdda vssa pcp_bias
+xbias vbp vbn vb vdda vssa azf azf_b pcp_bias
 xcsa in csa_out rst rst_b vbp vbn vdda vssa pcp_csa
 xinject in vtest inj inj_b vssa pcp_inject
 xshaper csa_out shaper_out vssa pcp_shaper

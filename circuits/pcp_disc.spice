@@ -37,7 +37,7 @@ cwouter minus_outer vssa 8f
 xtailbias tail_gate vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xtailcopy tail_gate vb tail_copy tail_copy sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xtaildiode tail_copy tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ two units: tail bias and reference
-xtail tail tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w=56 l=2 nf=14 ad=16.2 as=16.2 pd=120 ps=120 $ 3.5 times the diode, 14 uA
+xtail tail tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w=112 l=2 nf=28 ad=32.5 as=32.5 pd=240 ps=240 $ 7 times the diode, 28 uA: twice the first cut's, for a pole near 450 MHz
 
 * cascode gate
 * tail copy, plus 0.16 V across the resistor, plus a cascode replica, leaves the pair 0.15 V
@@ -46,28 +46,28 @@ xrefdiode reference reference ref_low vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad
 xrefmargin ref_low tail_copy vssa sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 kohm
 
 * A1 input pair
-* bulk on the tail (isolated p-well) and weak inversion, gm/ID near 25 from the sizing tables,
+* bulk on the tail (isolated p-well) and near weak inversion, gm/ID near 20 at 14 uA from the sizing tables,
 * so the pair fits under vb; 0.15 um length keeps the plates' load and the input capacitance low
-xinplus drain_minus plus tail tail sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=7.83 pd=22.7 ps=34.0 $ 7 uA
-xinminus drain_plus minus tail tail sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=7.83 pd=22.7 ps=34.0 $ 7 uA
+xinplus drain_minus plus tail tail sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=7.83 pd=22.7 ps=34.0 $ 14 uA; twice this width loaded the shaper and cut the peak by a tenth
+xinminus drain_plus minus tail tail sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=7.83 pd=22.7 ps=34.0 $ 14 uA; twice this width loaded the shaper and cut the peak by a tenth
 * cascodes keep the pair's 28 fF of gate-drain overlap off the outputs
-xcasminus out_minus reference drain_minus vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcasplus out_plus reference drain_plus vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasminus out_minus reference drain_minus vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode density kept at 14 uA
+xcasplus out_plus reference drain_plus vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode density kept at 14 uA
 
 * A1 loads
-xfixminus out_minus vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7 $ three units of the 7 uA
-xfixplus out_plus vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7 $ three units of the 7 uA
-xctlminus out_minus cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA, 0 to 2 uA of CMFB range
-xctlplus out_plus cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA, 0 to 2 uA of CMFB range
-xrdminus out_minus common vssa sky130_fd_pr__res_high_po w=0.35 l=55 $ 55 kohm, gain near 7
-xrdplus out_plus common vssa sky130_fd_pr__res_high_po w=0.35 l=55 $ 55 kohm, gain near 7
+xfixminus out_minus vbp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=27.4 ps=27.4 $ six units, 12 of the 14 uA
+xfixplus out_plus vbp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=27.4 ps=27.4 $ six units, 12 of the 14 uA
+xctlminus out_minus cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 uA, 0 to 4 uA of CMFB range
+xctlplus out_plus cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 uA, 0 to 4 uA of CMFB range
+xrdminus out_minus common vssa sky130_fd_pr__res_high_po w=0.35 l=27.5 $ 27.5 kohm, gain near 7 at 14 uA
+xrdplus out_plus common vssa sky130_fd_pr__res_high_po w=0.35 l=27.5 $ 27.5 kohm, gain near 7 at 14 uA
 
 * CMFB
 * output common mode held at the cascode gate voltage, near 1 V
-xcmtail cm_tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xcmtail cm_tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, so the control side can reach 4 uA a side: with one, a sample at tt held A1's outputs at the tail
 xcmref cmfb reference cm_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmsense vdda common_sense cm_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcmdiode cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short and narrow, keeps the mirror pole high
+xcmdiode cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ the control pfets' size: a gain of one keeps the loop near 50 deg (cmfb_loop)
 
 * A2
 xa2tail tail2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=31 ps=31 $ 24 uA, the most of the budget: A2 carries the slowest pole
@@ -87,11 +87,16 @@ cwout out vssa 1f
 
 * DECISION
 .subckt pcp_disc_decide in az_fb az_ref hit vdda vssa
-* first inverter, the size of the vb replica
-xinvn decision in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvp decision in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* first inverter, the size of the vb replica: minimum length for speed, and four times the
+* minimum width, because its mismatch against the replica divided by A1 x A2 sets most of
+* the residual offset (3 sigma 4.6 mV at minimum width, 1.05 mV at four times, at tt)
+xinvn decision in inv_n vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xinvp decision in inv_p vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+* always-on copies of the replica's power switches, so the trip matches vb
+xinvnon inv_n vdda vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xinvpon inv_p vssa vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
-* second inverter, minimum size: at ss the first inverter has 0.4 uA at its trip
+* second inverter, minimum size, a light load on the first
 xsecondn fire decision vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsecondp fire decision vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

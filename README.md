@@ -1,0 +1,128 @@
+# pollcountpixel
+
+pollcountpixel is a counting pixel channel in SKY130 for the backscattered-electron detector of a
+scanning electron microscope. A charge-sensitive amplifier (CSA) integrates each hit of 160 aC from
+a PIN diode and is reset at the start of every 5 ns frame. A CR shaper turns the CSA step into a
+pulse, a continuous-time discriminator with closed-loop input offset storage compares it with the
+threshold `vth`, and its output clocks a 12-bit ripple counter. In test mode a 3 fF capacitor at the
+CSA input steps the test voltage `vtest` once a frame, so a wafer tester can count injections.
+
+```
+ diode    +--------+     +--------+     +------------------------------+     +--------------+
+ ------->-| CSA    |---->| shaper |---->| disc: IOS caps, A1+CMFB, A2, |---->| pcp_ctrl     |--> count[11:0]
+          | Cf,rst |     | CR     |     |       decision inverters     | hit | ripple count |
+          +--------+     +--------+     +------------------------------+     +--------------+
+   inject --^  ^ rst                          ^ vth  ^ az phases, vb             ^ clk rst_n test_en az_req
+   (Cinj)      |                              |      |
+          +---------------------------------------------------------------+
+          | pcp_phase: reset pulse, injection edge, switch drivers        |<-- clk, controller phases
+          | pcp_bias: constant-gm reference with start-up, baseline vb    |
+          +---------------------------------------------------------------+
+```
+
+This is a first cut on transistors. Every figure below comes from the schematic with wire-load
+estimates; nothing is drawn or extracted yet, and the real-number model, the logic's self-checking
+bench and the controller's flow are not built.
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| pcp_csa | `circuits/pcp_csa.spice` | cascoded NMOS-input stage at 100 uA, PMOS cascode load, 5 fF MIM feedback, reset switch with dummy |
+| pcp_shaper | `circuits/pcp_shaper.spice` | 110 fF MIM in series, 14 kohm res_high_po to vssa |
+| pcp_disc | `circuits/pcp_disc.spice` | two 1 pF IOS capacitors with T-switches, A1 with CMFB, A2, decision inverters, hit gating |
+| pcp_inject | `circuits/pcp_inject.spice` | 3 fF MIM and its switches |
+| pcp_phase | `circuits/pcp_phase.spice` | reset one-shot, injection edge, non-overlapping switch phases and drivers |
+| pcp_bias | `circuits/pcp_bias.spice` | constant-gm reference with start-up, baseline replica powered during auto-zero, 2.3 pF on vb |
+| pcp_ctrl | `rtl/pcp_ctrl.sv` | reset and auto-zero sequence, injection enable, clock-gated 12-bit ripple counter |
+| pcp_channel | `circuits/pcp_channel.spice` | the channel, with wire-load estimates |
+
+## Ports of pcp_channel
+
+| Port | Direction | Function |
+|---|---|---|
+| in | input | CSA input, to the PIN diode |
+| clk | input | 200 MHz frame clock, vddd levels |
+| rst_n | input | reset, low for at least 200 ns after the bias has settled |
+| test_en | input | test mode: one injection a frame |
+| az_req | input | refresh request, a pulse at least every 20 us |
+| vth | input | threshold above the baseline, referred to vssa (4.4 mV) |
+| vtest | input | injection step (53 mV for 160 aC) |
+| count_0 to count_11 | output | hit count |
+| hit | output | discriminator output |
+| vdda, vssa | supply | analog 1.8 V |
+| vddd, vssd | supply | digital 1.8 V |
+
+## Results
+
+Figures from `signoff run signoff/channel.toml` as run by `make check`, all on the schematic, at the
+corner where the row is worst (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C; ff_hot: 1.89 V, 70 C). Rows
+that are missed are listed in `signoff/pending`.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| train_count_tt | 0 counts | 0 | tt | met |
+| single_hit | 1 fire | 1 | every corner | met |
+| burst_hits | 0 frames | 2 | ss_cold | missed (0 at tt and ff_hot) |
+| hit_delay | at most 4 ns | burst hits not fired | ss_cold | missed (3.76 ns at tt, 3.44 ns at ff_hot) |
+| threshold_half_peak | 0.48 to 0.52 | 0.498 | tt | met |
+| threshold_snr | at least 7 | 5.55 | ff_hot | missed (5.94 at tt) |
+| residual_offset | within 2 mV, 3 sigma of 30 samples | -1.11 mV | ff_hot | met |
+| offset_drift | within 1 mV | 0.055 mV | ff_hot, 70 C | met |
+| inject_count | 32 counts | 0 | ff_hot | missed (3 at tt) |
+| inject_none | 0 counts | 0 | every corner | met |
+| inject_charge | 144 to 176 aC | 159.1 aC | tt | met |
+| power | at most 360 uW | 393 uW | tt | missed |
+| csa_stability | at least 45 deg | 51.1 deg | ss_cold | met |
+| cmfb_stability | at least 45 deg | 50.3 deg | tt | met |
+| autozero_stability | at least 45 deg | 82.3 deg | tt | met |
+| bias_startup | 0 to 10 us | 4.69 us | ss_cold, 100 us ramp | met |
+| model_qmin | within 15 % | | | not built |
+| logic_bench | 0 failures | | | not built |
+| logic_reset | 0 outputs | 0 | Icarus | met |
+| flow_route, flow_setup, flow_hold | | | | not built |
+| frame_4ns (stretch) | 0 frames | 2 | tt | missed |
+
+The project's own rows keep cases of the design review (`doc/design_review.rst`).
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| idle_frames | 0 fires | 0 | every corner | met |
+| vdd_up_lone, vdd_up_burst, vdd_up_idle | 1, 0, 0 | 1, 0, 0 | tt | met |
+| vdd_down_lone, vdd_down_burst | 1, 0 | 1, 0 | tt | met |
+| raised_vth_lone | 1 fire | 1 | every corner | met |
+| raised_vth_burst | 0 frames | 3 | ss_cold | missed (1 at tt) |
+| raised_vth_delay | at most 4 ns | burst hits not fired | ss_cold, ff_hot | missed (4.22 ns at tt) |
+| autozero_from_cold | within 2 mV | 0.53 mV | ss_cold | met |
+
+## Using it
+
+Set-up on a fresh machine needs the tools listed below on the PATH and `PDK_ROOT` pointing at the
+kit (default `/opt/pdk`).
+
+    make sim      # the main channel bench (train) at typical
+    make check    # what CI runs: build, tests, sign-off, pending list
+
+`make` synthesises `rtl/pcp_ctrl.sv` with Yosys to sky130_fd_sc_hd cells and writes its SPICE
+netlist to `build/rtl/pcp_ctrl.spice`; `make sizing` sweeps the gm/ID and delay tables under
+`sizing/`. `.ci/run` installs the Python packages and any missing Debian packages and calls
+`make check`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: it runs every bench of `signoff/channel.toml` at its corners and judges the rows |
+| ngspice 45 | every bench |
+| Yosys (with read_slang) | synthesis of the controller |
+| Icarus Verilog | the controller's reset test |
+| Python 3 with NumPy, pytest | post-processing of the benches, netlist writer, tests |
+
+Only a run whose last line reads SIGNOFF PASS is signed off. While rows are pending a run ends in
+SIGNOFF OPEN, and this first cut is not signed off.
+
+## Documents
+
+- `doc/design_review.rst` keeps the review's cases, their fixes and the runs that cover them.
+- `doc/failures/` holds a short note on each design failure met so far, with its cause and fix.
+- `sizing/README.rst` describes the sizing tables.
