@@ -112,7 +112,7 @@ Second reading of the plan
      - None yet. The threshold in ``hits_vth_raised`` is raised by the worst measured three-sigma
        offset (1.11 mV at ff_hot) plus the drift (under 0.06 mV).
      - ``hits_vth_raised`` at every corner. The case holds: 1 wrong burst frame at tt and ff_hot,
-       3 at ss_cold, worst fired delay 4.22 ns at tt (rows ``raised_vth_*``, pending).
+       3 at ss_cold, worst fired delay 4.48 ns at tt (rows ``raised_vth_*``, pending).
    * - C3
      - The first auto-zero after power-up is too short to charge the storage plates from 0 V.
      - serious

@@ -92,7 +92,7 @@ The project's own rows keep cases of the design review (`doc/design_review.rst`)
 | vdd_down_lone, vdd_down_burst | 1, 0 | 1, 0 | tt | met |
 | raised_vth_lone | 1 fire | 1 | every corner | met |
 | raised_vth_burst | 0 frames | 3 | ss_cold | missed (1 at tt) |
-| raised_vth_delay | at most 4 ns | burst hits not fired | ss_cold, ff_hot | missed (4.22 ns at tt) |
+| raised_vth_delay | at most 4 ns | burst hits not fired | ss_cold, ff_hot | missed (4.48 ns at tt) |
 | autozero_from_cold | within 2 mV | 0.53 mV | ss_cold | met |
 
 ## Using it
