@@ -29,7 +29,7 @@ xcp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * auto-zero) is high: vb is read by the plates only then, and xcb holds it between refreshes.
 xmvn vb vb replica_n vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmvp vb vb replica_p vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
-xmvnon replica_n vb_on vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6    ; wide: a few mV of drop, under 0.1 mV at the input after A1 x A2
+xmvnon replica_n vb_on vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6    ; wide, and copied in the decision inverter, so its drop is matched
 xmvpon replica_p vb_on_b vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; wide, as the nfet switch
 xcb vb vssa sky130_fd_pr__cap_mim_m3_1 w=34 l=34    ; 2.3 pF, at least 2 pF at the low-cap corner
 

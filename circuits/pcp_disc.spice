@@ -32,7 +32,7 @@ cwouter minus_outer vssa 8f
 .subckt pcp_disc_amp plus minus out common common_sense vb vbp vbn vdda vssa
 
 * A1 tail bias
-* The tail has only about 0.1 V at ss (vb is 0.70 V), so its diode sees the same drain voltage:
+* The tail sits near 0.24 V at tt (az_start bench, schematic), so its diode sees the same drain voltage:
 * xtailcopy, one input device at the pair's density, holds the diode's drain at a copy of the tail.
 xtailbias tail_gate vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xtailcopy tail_gate vb tail_copy tail_copy sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
@@ -46,8 +46,8 @@ xrefdiode reference reference ref_low vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad
 xrefmargin ref_low tail_copy vssa sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 kohm
 
 * A1 input pair
-* bulk on the tail (isolated p-well) and near weak inversion, gm/ID near 20 at 14 uA from the sizing tables,
-* so the pair fits under vb; 0.15 um length keeps the plates' load and the input capacitance low
+* bulk on the tail (isolated p-well) and near weak inversion, so the pair fits under vb;
+* 0.15 um length keeps the plates' load and the input capacitance low
 xinplus drain_minus plus tail tail sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=7.83 pd=22.7 ps=34.0 $ 14 uA; twice this width loaded the shaper and cut the peak by a tenth
 xinminus drain_plus minus tail tail sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=7.83 pd=22.7 ps=34.0 $ 14 uA; twice this width loaded the shaper and cut the peak by a tenth
 * cascodes keep the pair's 28 fF of gate-drain overlap off the outputs
@@ -70,7 +70,7 @@ xcmsense vdda common_sense cm_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.5
 xcmdiode cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ the control pfets' size: a gain of one keeps the loop near 50 deg (cmfb_loop)
 
 * A2
-xa2tail tail2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=31 ps=31 $ 24 uA, the most of the budget: A2 carries the slowest pole
+xa2tail tail2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=31 ps=31 $ 24 uA
 xa2plus mirror out_plus tail2 vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ gm/ID near 17
 xa2minus out out_minus tail2 vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ gm/ID near 17
 * half-size dummy with source and drain on out cancels the Miller load of xa2minus on A1
@@ -89,7 +89,8 @@ cwout out vssa 1f
 .subckt pcp_disc_decide in az_fb az_ref hit vdda vssa
 * first inverter, the size of the vb replica: minimum length for speed, and four times the
 * minimum width, because its mismatch against the replica divided by A1 x A2 sets most of
-* the residual offset (3 sigma 4.6 mV at minimum width, 1.05 mV at four times, at tt)
+* the residual offset (offset bench on the schematic at tt: 4.6 mV at three sigma at minimum
+* width, about 1 mV at four times)
 xinvn decision in inv_n vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xinvp decision in inv_p vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 * always-on copies of the replica's power switches, so the trip matches vb

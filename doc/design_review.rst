@@ -41,15 +41,18 @@ Plan review
      - serious
      - A1 at 28 uA with a pole near 450 MHz, minimum-length decision inverter four times the
        minimum width, vb from its replica.
-     - ``hits`` at every corner and ``disc_burst`` with the typed-in ss burst. Open at ss_cold:
-       the second and third burst hits are not fired in the channel, and the third burst hit of
-       ``disc_burst`` takes 4.0 ns at ss_cold against the plan's 3.5 ns (2.9 and 3.5 ns at tt).
+     - ``hits`` at every corner (``signoff run``) and ``disc_burst`` with the typed-in ss burst
+       (``signoff sim``, no row). Open at ss_cold: the second and third
+       burst hits are not fired in the channel, and the third burst hit of ``disc_burst`` takes
+       4.0 ns at ss_cold against the plan's 3.5 ns (2.9 and 3.5 ns at tt). The lone hit fires
+       2.88 ns after its start at tt in ``hits`` against the plan's 2 ns (both pending).
    * - R4
      - A reset pulse up to 1.2 ns at ss overlaps the hit, and an injection at a fixed time falls
        inside it.
      - serious
      - Bias-referenced one-shot, injection edge taken from the reset's fall.
-     - ``phase`` at each corner: the reset ends 0.60, 0.89 and 0.43 ns after the clock edge at tt,
+     - ``phase`` at each corner (``signoff sim``; no row uses it, so ``signoff run`` skips it):
+       the reset ends 0.60, 0.89 and 0.43 ns after the clock edge at tt,
        ss_cold and ff_hot, and the injection follows it by 0.16, 0.23 and 0.11 ns. The reset
        still ends before the hit starts, but later than the plan's 0.7 ns at ss (pending).
    * - R5
@@ -59,7 +62,7 @@ Plan review
        after the inner plates; rst_n is released after the bias settles.
      - ``offset`` at every corner, 30 samples (``signoff run``): within 1.11 mV at three sigma.
        ``az_start`` starts both inner plates at 0 V (see C3). The startup bench does not yet run
-       on into the rst_n release and a hit pattern at ss.
+       on into the rst_n release and a hit pattern at ss (pending).
    * - R6
      - The logic was priced at clock-pin energy only.
      - serious
@@ -119,8 +122,9 @@ Second reading of the plan
      - The controller holds csa_hold, az_fb and az_ref while rst_n is low, and rst_n must stay low
        at least 200 ns after the bias settles.
      - ``az_start`` starts both inner plates at 0 V and follows the fixed sequence: trip point
-       within 0.53 mV at every corner (row ``autozero_from_cold``). The same bench with only the
-       20 ns of the plan's sequence never fired on the ramp at tt, so the case held for the plan.
+       within 0.53 mV at every corner (row ``autozero_from_cold``). A working copy of the bench, not kept, with
+       only the 20 ns of the plan's sequence never fired on the ramp at tt (``signoff sim``,
+       schematic), so the case held for the plan.
        ``rtl_reset`` checks that no output is unknown during reset.
 
 Found while simulating

@@ -11,3 +11,6 @@ Bias start-up and one-shot first cuts
   clock rose and no pulse came out. The starving device now sits on the output side.
 - Slow reset end at ss_cold. Ending the reset at a pfet threshold made ss_cold end 1.5 times later than
   tt (0.96 ns). The delayed edge now ends it at an nfet threshold.
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

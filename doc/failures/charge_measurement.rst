@@ -9,3 +9,6 @@ injector was wrongly enlarged to 3.85 fF, which then read 206 aC.
 The bench now compares the injection with a reference charge of 160.2 aC delivered at the same time in
 the frame, each against the idle frame before it and after several idle frames. The injector is back
 at 3 fF and reads 159 aC at tt.
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

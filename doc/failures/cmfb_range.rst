@@ -12,3 +12,6 @@ but left the CMFB loop at 18 deg of phase margin (cmfb_loop at tt), and a capaci
 node made it worse. The design keeps six fixed units, control pfets the size of their diode and a
 CMFB tail of two units: all 30 samples fire at each corner (offset bench) and the loop has 50 to
 52 deg (cmfb_loop at tt, ss_cold and ff_hot).
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

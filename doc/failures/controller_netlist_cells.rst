@@ -8,3 +8,6 @@ brings in the kit cells it instantiates, and the whole-channel decks simulate.
 The controller's transistor bench also took 6.3 minutes with a 10 ps print step, which caps ngspice's
 internal step. A 50 ps step takes 2.5 minutes and moves its power figure by 0.5 %; every channel bench
 uses a 50 ps print step.
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

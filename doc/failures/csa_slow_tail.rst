@@ -8,3 +8,6 @@ drain voltage has a low output resistance, so the disturbance reached the input.
 
 We raised vcn so the input device sees 0.35 V (diode at L=8 um) and decoupled vcn with 100 fF of MIM.
 The step now settles in about 5 ns with no long tail (development bench at tt, schematic).
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

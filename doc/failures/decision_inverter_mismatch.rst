@@ -8,3 +8,6 @@ point by enough that, divided by the pre-amplifier's gain of about 40, the resid
 Length and width were swept on the offset and disc_burst benches at tt and ss_cold. Four times the
 minimum width at minimum length gave 1.05 mV at three sigma with the speed of the minimum-size
 inverter; the disc keeps that size and the replica copies it.
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

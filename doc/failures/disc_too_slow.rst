@@ -12,3 +12,6 @@ the load resistance, which moved its pole from about 260 MHz to 450 MHz (open-lo
 pre-amplifier at tt). A wider A2 pair with a smaller gain resistor gave no gain in speed and was
 not kept. The lone-hit delay on the block bench went to 2.9 ns and the third burst hit to 3.4 ns
 at tt; at ss_cold the third burst hit still takes 4.0 ns there.
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

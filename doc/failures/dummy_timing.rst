@@ -9,3 +9,6 @@ alone, the CSA amplified it, and every frame showed a spike of 5 to 9 mV at the 
 rst_b now has its own fast gates driven from the pulse node, so it rises while rst is still falling.
 The release transient became a dip of the non-firing sign, and the dummy length was then set on the
 charge bench (-5 aC at tt).
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

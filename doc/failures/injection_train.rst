@@ -9,3 +9,6 @@ fires too late. The count also moved with A1's CMFB loop: 17 of 32 with a loop o
 margin, 3 of 32 with the 50 deg loop that is kept (inject and cmfb_loop benches at tt).
 
 No fix is in yet. The baseline restorer that was tried is described in its own note.
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

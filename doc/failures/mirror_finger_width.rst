@@ -7,3 +7,6 @@ device has a different threshold from the 5 um fingers, which the kit's binned m
 
 The load is now 25 fingers of exactly the reference device (W=2 um, L=2 um), and the reference runs at
 4 uA from two unit sinks. The CSA draws 104 uA at tt.
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

@@ -7,3 +7,6 @@ the noise below 100 MHz, and the result swung by a factor of three with the inpu
 
 The bench now holds the switch fully off and sets the operating point with a noiseless 1 Gohm resistor
 (ngspice's noisy=0) across the CSA, which acts only below 40 kHz.
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

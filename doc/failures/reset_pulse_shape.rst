@@ -10,3 +10,6 @@ whole channel the shaper output swung by hundreds of millivolts within ten frame
 rst now comes from a static NAND of the clock and the delayed edge, so it reaches full supply and
 stays flat for about 0.5 ns at tt (reset end 0.58 ns). Only its pull-down is long, which keeps the
 slow fall.
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.

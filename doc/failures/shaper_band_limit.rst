@@ -11,3 +11,6 @@ Part of the gap is the kit's noise model: a 0.15 um nfet shows about 10 nV/rtHz 
 vssa, which closes the band near 200 MHz and brings the noise to 0.74 mV at tt. Larger values slowed
 the reset loop until the reset no longer settled. The noise row is still short of 7; see the pending
 list.
+
+Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
+then, of the benches it names or of working copies of them that are not kept.
