@@ -1,8 +1,8 @@
 phase margin of the discriminator pre-amplifier in unity feedback during auto-zero
 
 * The discriminator is assembled from its own blocks as in pcp_disc, in auto-zero with
-* the 1 pF plates, and the auto-zero loop is cut between the inverting plate (minus)
-* and the gate of A1 that it drives (minus_gate).
+* the 1 pF plates, and the auto-zero loop is cut between A2's output (amp_out) and the
+* core's feedback port that it drives (feedback), the one point that the whole loop passes.
 .include $ROOT/circuits/pcp_disc.spice
 vdda vdda 0 {vdd}
 xbias vbp vbn vb vdda 0 az_fb az_fb_b pcp_bias
@@ -17,26 +17,27 @@ rshaper inp 0 14k
 cshaper inp 0 110f
 
 * DISCRIMINATOR WITH THE CUT
-xfront inp vth az_fb az_fb_b az_ref az_ref_b vb amp_out plus minus 0 pcp_disc_front
-xamp plus minus_gate amp_out common common vb vbp vbn vdda 0 pcp_disc_amp
+xcore inp vth az_fb az_fb_b az_ref az_ref_b vb feedback tail reference vbp cmfb common out_plus out_minus
++ vdda 0 pcp_disc_core
+xamp out_plus out_minus amp_out common tail reference cmfb vb vbp vbn vdda 0 pcp_disc_amp
 xdecide amp_out az_fb az_ref hit vdda 0 pcp_disc_decide
 chit hit 0 5f
 
 * TIAN PROBE
 * series voltage probe from the driving node to the driven node, current probe into the
 * driving node, one AC run each; the loop gain is positive at DC for negative feedback
-vprobe minus minus_gate dc 0 ac 0
-iprobe 0 minus dc 0 ac 0
+vprobe amp_out feedback dc 0 ac 0
+iprobe 0 amp_out dc 0 ac 0
 
 .control
 alter vprobe acmag=1
 ac dec 50 1e4 1e11
-let vu = v(minus)
+let vu = v(amp_out)
 let iu = i(vprobe)
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 50 1e4 1e11
-let loop = -1/(1-1/(2*(ac1.iu*v(minus)-ac1.vu*i(vprobe))+ac1.vu+i(vprobe)))
+let loop = -1/(1-1/(2*(ac1.iu*v(amp_out)-ac1.vu*i(vprobe))+ac1.vu+i(vprobe)))
 let loop_mag = mag(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac dc_gain find loop_mag at=1e4

@@ -7,6 +7,7 @@ first auto-zero after power-up, with the storage plates starting at 0 V
 .param fb_end=220n ref_end=225n threshold=0
 .param ramp_start=240n ramp_end=1040n
 .include $ROOT/benches/disc_phases.inc
+.include $ROOT/circuits/pcp_disc.spice
 
 vdda vdda 0 {vdd}
 xbias vbp vbn vb vdda 0 az_fb az_fb_b pcp_bias
@@ -16,7 +17,7 @@ cshaper inp 0 110f
 xdisc inp vth az_fb az_fb_b az_ref az_ref_b vb vbp vbn vdda 0 hit pcp_disc
 * clock-gate input of the controller
 chit hit 0 5f
-.ic v(xdisc.minus)=0 v(xdisc.plus)=0
+.ic v(xdisc.xcore.minus)=0 v(xdisc.xcore.plus)=0
 
 .save v(inp) v(hit)
 .tran 20p {ramp_end}

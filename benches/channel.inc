@@ -6,6 +6,7 @@ vdda_step vdda vdda_source pwl(0 0 {vdd_step_at} 0 {vdd_step_at+1n} {vdd_step})
 vddd vddd 0 {vddd}
 
 * CHANNEL
+.include $ROOT/circuits/pcp_disc.spice
 .include $ROOT/circuits/pcp_channel.spice
 xchannel in clk rst_n test_en az_req vth vtest
 + count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9 count_10 count_11

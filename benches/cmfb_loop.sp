@@ -17,8 +17,9 @@ rshaper inp 0 14k
 cshaper inp 0 110f
 
 * DISCRIMINATOR WITH THE CUT
-xfront inp vth az_fb az_fb_b az_ref az_ref_b vb amp_out plus minus 0 pcp_disc_front
-xamp plus minus amp_out common sense vb vbp vbn vdda 0 pcp_disc_amp
+xcore inp vth az_fb az_fb_b az_ref az_ref_b vb amp_out tail reference vbp cmfb common out_plus out_minus
++ vdda 0 pcp_disc_core
+xamp out_plus out_minus amp_out sense tail reference cmfb vb vbp vbn vdda 0 pcp_disc_amp
 xdecide amp_out az_fb az_ref hit vdda 0 pcp_disc_decide
 chit hit 0 5f
 

@@ -7,6 +7,7 @@ hit delays of the discriminator on a lone hit and on a three-hit burst
 .param fb_end=20n ref_end=25n threshold={vth}
 .include $ROOT/benches/common.inc
 .include $ROOT/benches/disc_phases.inc
+.include $ROOT/circuits/pcp_disc.spice
 
 vdda vdda 0 {vdd}
 vbias vbias 0 {vdd}

@@ -8,6 +8,7 @@ change of the discriminator's input offset across a 20 us hold
 .param fb_end=20n ref_end=25n threshold=0
 .param first=40n second=20.04u
 .include $ROOT/benches/disc_phases.inc
+.include $ROOT/circuits/pcp_disc.spice
 
 vdda vdda 0 {vdd}
 xbias vbp vbn vb vdda 0 az_fb az_fb_b pcp_bias

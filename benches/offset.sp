@@ -5,6 +5,7 @@ residual input offset of the discriminator after auto-zero
 .param fb_end=20n ref_end=25n threshold=0
 .param ramp_start=40n ramp_end=840n
 .include $ROOT/benches/disc_phases.inc
+.include $ROOT/circuits/pcp_disc.spice
 
 vdda vdda 0 {vdd}
 xbias vbp vbn vb vdda 0 az_fb az_fb_b pcp_bias

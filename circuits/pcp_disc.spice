@@ -1,35 +1,5 @@
-* FRONT END
-.subckt pcp_disc_tswitch outer inner on off vb vssa
-* nfets only: at vb the pfet of a transmission gate has under 1.1 V of gate drive and stays off
-xs1 outer on middle vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, it loads A2's output
-xs2 middle on inner vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 kohm at vb, ss; its injection is matched on both plates
-xs3 middle off vb vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the midpoint at vb, so xs2 leaks with no drain-source voltage
-cwire middle vssa 1f
-.ends pcp_disc_tswitch
-
-.subckt pcp_disc_front inp vth az_fb az_fb_b az_ref az_ref_b vb feedback plus minus vssa
-* storage capacitors
-xcplus plus inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
-xcminus minus minus_outer sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
-
-* inner plates
-xfeedback feedback minus az_fb az_fb_b vb vssa pcp_disc_tswitch
-xbaseline vb plus az_fb az_fb_b vb vssa pcp_disc_tswitch
-
-* outer plates, released one frame after the inner plates
-xsinp inp az_ref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 kohm, far below the shaper's 14 kohm
-xsref minus_outer az_ref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsvth minus_outer az_ref_b vth vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads, with the MIM bottom plate to substrate on the outer nodes
-cwplus plus vssa 4f
-cwminus minus vssa 4f
-cwinp inp vssa 8f
-cwouter minus_outer vssa 8f
-.ends pcp_disc_front
-
 * PRE-AMPLIFIER
-.subckt pcp_disc_amp plus minus out common common_sense vb vbp vbn vdda vssa
+.subckt pcp_disc_amp out_plus out_minus out common_sense tail reference cmfb vb vbp vbn vdda vssa
 
 * A1 tail bias
 * The tail sits near 0.24 V at tt (az_start bench, schematic), so its diode sees the same drain voltage:
@@ -44,23 +14,6 @@ xtail tail tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w=112 l=2 nf=28 ad=32.5 a
 xrefsource reference vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, returns through the tail diode
 xrefdiode reference reference ref_low vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode density
 xrefmargin ref_low tail_copy vssa sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 kohm
-
-* A1 input pair
-* bulk on the tail (isolated p-well) and near weak inversion, so the pair fits under vb;
-* 0.15 um length keeps the plates' load and the input capacitance low
-xinplus drain_minus plus tail tail sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=7.83 pd=22.7 ps=34.0 $ 14 uA; twice this width loaded the shaper and cut the peak by a tenth
-xinminus drain_plus minus tail tail sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=7.83 pd=22.7 ps=34.0 $ 14 uA; twice this width loaded the shaper and cut the peak by a tenth
-* cascodes keep the pair's 28 fF of gate-drain overlap off the outputs
-xcasminus out_minus reference drain_minus vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode density kept at 14 uA
-xcasplus out_plus reference drain_plus vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode density kept at 14 uA
-
-* A1 loads
-xfixminus out_minus vbp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=27.4 ps=27.4 $ six units, 12 of the 14 uA
-xfixplus out_plus vbp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=27.4 ps=27.4 $ six units, 12 of the 14 uA
-xctlminus out_minus cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 uA, 0 to 4 uA of CMFB range
-xctlplus out_plus cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 uA, 0 to 4 uA of CMFB range
-xrdminus out_minus common vssa sky130_fd_pr__res_high_po w=0.35 l=27.5 $ 27.5 kohm, gain near 7 at 14 uA
-xrdplus out_plus common vssa sky130_fd_pr__res_high_po w=0.35 l=27.5 $ 27.5 kohm, gain near 7 at 14 uA
 
 * CMFB
 * output common mode held at the cascode gate voltage, near 1 V
@@ -80,8 +33,6 @@ xa2diode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.
 xa2load out mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa2gain out mirror vssa sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm across the mirror, gain near 5.5
 
-cwoutp out_plus vssa 1f
-cwoutm out_minus vssa 1f
 cwout out vssa 1f
 .ends pcp_disc_amp
 
@@ -120,8 +71,19 @@ cwfire fire vssa 0.5f
 .ends pcp_disc_decide
 
 * DISCRIMINATOR
+* The core (storage capacitors, their switches and A1's pair with its cascodes and loads) is drawn;
+* the rest stays schematic with wire-load estimates.
 .subckt pcp_disc inp vth az_fb az_fb_b az_ref az_ref_b vb vbp vbn vdda vssa hit
-xfront inp vth az_fb az_fb_b az_ref az_ref_b vb amp_out plus minus vssa pcp_disc_front
-xamp plus minus amp_out common common vb vbp vbn vdda vssa pcp_disc_amp
+xcore inp vth az_fb az_fb_b az_ref az_ref_b vb amp_out tail reference vbp cmfb common out_plus out_minus
++ vdda vssa pcp_disc_core
+xamp out_plus out_minus amp_out common tail reference cmfb vb vbp vbn vdda vssa pcp_disc_amp
 xdecide amp_out az_fb az_ref hit vdda vssa pcp_disc_decide
+
+* WIRE LOADS
+* routing from the core's edge to the parts around it
+cwinp inp vssa 4f
+cwoutp out_plus vssa 1f
+cwoutm out_minus vssa 1f
+cwtail tail vssa 1f
+cwfeedback amp_out vssa 1f
 .ends pcp_disc
