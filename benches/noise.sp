@@ -1,5 +1,6 @@
 noise at the shaper output during a frame
 .include $ROOT/benches/common.inc
+.include $ROOT/circuits/pcp_disc.spice
 vdda vdda 0 {vdd}
 xbias vbp vbn vb vdda 0 vdda 0 pcp_bias
 
@@ -11,8 +12,6 @@ xcsa in out rst rst_b vbp vbn vdda 0 pcp_csa
 xinject in vtest inj inj_b 0 pcp_inject
 xshaper out shaper_out 0 pcp_shaper
 cdiode in 0 50f
-* discriminator input: 1 pF IOS capacitor into the pre-amplifier's gate and switch junctions
-cdisc shaper_out 0 25f
 rop in out 1g noisy=0
 vrst rst 0 0
 vrst_b rst_b 0 {vdd}
@@ -20,21 +19,29 @@ vinj inj 0 0
 vinj_b inj_b 0 {vdd}
 vvtest vtest 0 {vtest}
 
+* DISCRIMINATOR IN ITS COUNTING STATE
+* the shaper's real load: the non-inverting storage capacitor into A1, both auto-zero phases open
+xdisc shaper_out vth az_fb az_fb_b az_ref az_ref_b vb vbp vbn vdda 0 hit pcp_disc
+vazfb az_fb 0 0
+vazfbb az_fb_b 0 {vdd}
+vazref az_ref 0 0
+vazrefb az_ref_b 0 {vdd}
+vthreshold vth 0 {vth}
+chit hit 0 5f
+
 * NOISE INPUT
 * .noise needs an input source; this one drives nothing
 vdummy dummy 0 dc 0 ac 1
 rdummy dummy 0 1
 
-.noise v(shaper_out) vdummy dec 20 1meg 10g
+* The summary count makes ngspice integrate every device's contribution, written out for the shares.
+.noise v(shaper_out) vdummy dec 20 1meg 10g 1000
 .control
 run
 setplot noise2
 let noise_mv = onoise_total * 1000
-let snr = @vvth_value[dc] / onoise_total
+let snr = @vthreshold[dc] / onoise_total
 print noise_mv snr
+print all > noise_summary.txt
 .endc
-
-* threshold, for the ratio
-vvth_value vth_value 0 {vth}
-rvth_value vth_value 0 1meg
 .end
