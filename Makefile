@@ -6,7 +6,7 @@ export PDK_ROOT
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check signoff pending clean
+.PHONY: all sim test check signoff pending crossings clean
 all: rtl
 
 include rtl/rtl.mk
@@ -27,6 +27,11 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst.
+crossings: all
+	bash signoff/crossings/run.sh build/crossings
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
