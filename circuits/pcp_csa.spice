@@ -7,7 +7,7 @@ xcp out vssa n2 n2 sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=6.96 pd=7
 xld n2 vpg vdda vdda sky130_fd_pr__pfet_01v8 w=58 l=4 nf=29 ad=8.41 as=8.99 pd=87.1 ps=93.0 $ 29 fingers of the mirror's own 2/4 um, 116 uA; 0.4 V of overdrive keeps its noise low
 
 * BAND LIMIT
-xcl out vssa sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 $ 220 fF: closes the CSA's noise band with the shaper's capacitor, tau_a near 2.2 ns
+xcl out vssa sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 160 fF: closes the CSA's noise band near 70 MHz, tau_a near 2 ns
 
 * FEEDBACK AND RESET
 xcf in out sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ 5 fF, 32 mV for 160 aC
