@@ -12,6 +12,8 @@ xcsa in out rst rst_b vbp vbn vdda 0 pcp_csa
 xinject in vtest inj inj_b 0 pcp_inject
 xshaper out shaper_out 0 pcp_shaper
 cdiode in 0 50f
+* one 160 aC hit for the transient that scales the noise to charge
+ihit in 0 pulse(0 89n 1n 50p 50p 1.75n 1)
 rop in out 1g noisy=0
 vrst rst 0 0
 vrst_b rst_b 0 {vdd}
@@ -43,5 +45,14 @@ let noise_mv = onoise_total * 1000
 let snr = @vthreshold[dc] / onoise_total
 print noise_mv snr
 print all > noise_summary.txt
+
+* EQUIVALENT NOISE CHARGE
+* The same front end from its operating point, with one 160 aC hit; the reset is not modelled, so the
+* peak is that of a clean frame.
+tran 20p 10n
+meas tran peak max v(shaper_out) from=1n to=10n
+let peak_mv = peak * 1000
+let enc_ac = 160 * noise2.onoise_total / peak
+print peak_mv enc_ac
 .endc
 .end
