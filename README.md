@@ -124,5 +124,6 @@ SIGNOFF OPEN, and this first cut is not signed off.
 ## Documents
 
 - `doc/design_review.rst` keeps the review's cases, their fixes and the runs that cover them.
+- `doc/power.rst` keeps the power budget by block and the attempts to close it.
 - `doc/failures/` holds a short note on each design failure met so far, with its cause and fix.
 - `sizing/README.rst` describes the sizing tables.
