@@ -7,10 +7,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test check signoff pending crossings clean
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
 include sizing/sizing.mk
+include layout/layout.mk
 
 # MAIN CHANNEL BENCH AT TYPICAL
 sim: all
