@@ -80,8 +80,8 @@ xamp out_plus out_minus amp_out common tail reference cmfb vb vbp vbn vdda vssa 
 xdecide amp_out az_fb az_ref hit vdda vssa pcp_disc_decide
 
 * WIRE LOADS
-* routing from the core's edge to the parts around it
-cwinp inp vssa 4f
+* Routing from the core's edge to A2, the tail source and the decision. The core's own wiring,
+* inp's included, comes from its extraction; the shaper's wire is on shaper_out in pcp_channel.
 cwoutp out_plus vssa 1f
 cwoutm out_minus vssa 1f
 cwtail tail vssa 1f
