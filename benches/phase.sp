@@ -25,12 +25,13 @@ xdut clk csa_hold inj_en az_fb_in az_ref_in rst rst_b inj inj_b azf azf_b azr az
 + pcp_phase
 
 * LOADS
-* CSA reset switch and its half-size dummy, with the CSA input near 0.5 V
-vinput csa_input 0 0.5
-xreset csa_input rst csa_input 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdummy csa_input rst_b csa_input 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cwire_rst rst 0 1f
-cwire_rst_b rst_b 0 0.5f
+* The reset driver drives the CSA's own switch and dummy, with the CSA on the bias supply
+xcsa csa_in csa_out rst rst_b vbp vbn vdda_bias 0 pcp_csa
+cdiode csa_in 0 50f
+xshaper csa_out shaper_out 0 pcp_shaper
+cdisc shaper_out 0 25f
+cwire_rst rst 0 2f
+cwire_rst_b rst_b 0 2f
 * injector switch gates
 cinj inj 0 1f
 cinj_b inj_b 0 1f

@@ -24,10 +24,7 @@ ihit in 0 pulse(0 89n 66n 50p 50p 1.75n 5n)
 + @m.xchannel.xcsa.xld.msky130_fd_pr__pfet_01v8[id]
 + @m.xchannel.xcsa.xpd.msky130_fd_pr__pfet_01v8[id]
 + @m.xchannel.xcsa.xcnp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xchannel.xdisc.xcore.xfixminus.msky130_fd_pr__pfet_01v8[id]
-+ @m.xchannel.xdisc.xcore.xfixplus.msky130_fd_pr__pfet_01v8[id]
-+ @m.xchannel.xdisc.xcore.xctlminus.msky130_fd_pr__pfet_01v8[id]
-+ @m.xchannel.xdisc.xcore.xctlplus.msky130_fd_pr__pfet_01v8[id]
++ @m.xchannel.xdisc.xamp.xtail.msky130_fd_pr__nfet_01v8[id]
 + @m.xchannel.xdisc.xamp.xtailbias.msky130_fd_pr__pfet_01v8[id]
 + @m.xchannel.xdisc.xamp.xrefsource.msky130_fd_pr__pfet_01v8[id]
 + @m.xchannel.xdisc.xamp.xcmsense.msky130_fd_pr__nfet_01v8[id]
@@ -59,10 +56,8 @@ let csa = @m.xchannel.xcsa.xld.msky130_fd_pr__pfet_01v8[id]
 meas tran csa_current avg csa from=70n to=170n
 
 * DISCRIMINATOR
-let disc_a1 = @m.xchannel.xdisc.xcore.xfixminus.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xchannel.xdisc.xcore.xfixplus.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xchannel.xdisc.xcore.xctlminus.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xchannel.xdisc.xcore.xctlplus.msky130_fd_pr__pfet_01v8[id]
+* A1's loads sit in the drawn core, whose extracted devices carry other names, so A1 is read at its tail
+let disc_a1 = @m.xchannel.xdisc.xamp.xtail.msky130_fd_pr__nfet_01v8[id]
 let disc_copies = @m.xchannel.xdisc.xamp.xtailbias.msky130_fd_pr__pfet_01v8[id]
 + + @m.xchannel.xdisc.xamp.xrefsource.msky130_fd_pr__pfet_01v8[id]
 + + @m.xchannel.xdisc.xamp.xcmsense.msky130_fd_pr__nfet_01v8[id]
