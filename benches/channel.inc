@@ -1,9 +1,10 @@
 * SUPPLIES
-* vdda can step by {vdd_step} at {vdd_step_at}, through a series source that is 0 V otherwise
-.param vdd_step=0 vdd_step_at=1u
-vdda vdda_source 0 {vdd}
+* Both supplies ramp from {supply_start} of their value over {supply_ramp}; by default they stand from the
+* start. vdda can step by {vdd_step} at {vdd_step_at}, through a series source that is 0 V otherwise.
+.param vdd_step=0 vdd_step_at=1u supply_start=1 supply_ramp=1p
+vdda vdda_source 0 pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
 vdda_step vdda vdda_source pwl(0 0 {vdd_step_at} 0 {vdd_step_at+1n} {vdd_step})
-vddd vddd 0 {vddd}
+vddd vddd 0 pwl(0 {supply_start*vddd} {supply_ramp} {vddd})
 
 * CHANNEL
 .include $ROOT/circuits/pcp_disc.spice
@@ -14,8 +15,9 @@ xchannel in clk rst_n test_en az_req vth vtest
 cdiode in 0 50f
 
 * CLOCK
-* 100 ps edges through 50 ohm; rising edges cross half supply at one period, two periods, ...
-vclk clk_source 0 pulse(0 {vddd} {period - 50p} 100p 100p {period / 2 - 100p} {period})
+* 100 ps edges through 50 ohm; rising edges cross half supply at {clock_start} plus one period, two ...
+.param clock_start=0
+vclk clk_source 0 pulse(0 {vddd} {clock_start + period - 50p} 100p 100p {period / 2 - 100p} {period})
 rclk clk_source clk 50
 
 * THRESHOLD

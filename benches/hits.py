@@ -11,9 +11,12 @@ IDLE = [13, 14, 16, 17, 21, 22]
 MISSING_NS = 1000.0
 
 
-def main(folder, vdd):
+def main(folder, vdd, offset=0):
+    """offset: frames between time 0 and the pattern's frame 0, for a pattern run after a start-up."""
     waves = read_wrdata(os.path.join(folder, "hits.txt"), ["hit", "shaper_out"])
-    fires, delays, idle = frame_report(waves["hit"], vdd / 2, PERIOD, HIT_OFFSET, LONE + BURST, IDLE, PERIOD)
+    time, level = waves["hit"]
+    fires, delays, idle = frame_report((time - offset * PERIOD, level), vdd / 2, PERIOD, HIT_OFFSET, LONE + BURST,
+                                       IDLE, PERIOD)
     say("single_fires", fires[LONE[0]])
     say("burst_wrong_frames", sum(1 for frame in BURST if fires[frame] != 1))
     for frame, delay in delays.items():
@@ -24,6 +27,6 @@ def main(folder, vdd):
 
 if __name__ == "__main__":
     try:
-        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
-    except (KeyError, WaveformError) as error:
+        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), int(sys.argv[1]) if len(sys.argv) > 1 else 0)
+    except (KeyError, ValueError, WaveformError) as error:
         fail(str(error))

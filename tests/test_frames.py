@@ -88,10 +88,10 @@ def test_wrong_column_count_fails():
 
 
 # HITS SCRIPT
-def run_hits(folder):
+def run_hits(folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8")
     script = os.path.join(HERE, "..", "benches", "hits.py")
-    return subprocess.run([sys.executable, script], env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, script, *arguments], env=environment, capture_output=True, text=True)
 
 
 def test_hits_script_prints_the_figures(tmp_path):
@@ -110,3 +110,34 @@ def test_hits_script_fails_without_waveform(tmp_path):
     result = run_hits(str(tmp_path))
     assert result.returncode != 0
     assert "error" in result.stderr
+
+
+def shifted_case(tmp_path, frames):
+    data = np.loadtxt(os.path.join(CASES, "frames_hits.txt"))
+    data[:, 0::2] += frames * 5e-9
+    np.savetxt(tmp_path / "hits.txt", data)
+
+
+def test_hits_script_reads_a_pattern_after_a_frame_offset(tmp_path):
+    shifted_case(tmp_path, 500)
+    result = run_hits(str(tmp_path), "500")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert lines["single_fires"] == "1"
+    assert lines["burst_wrong_frames"] == "2"
+    assert float(lines["delay_frame15_ns"]) == pytest.approx(1.5, abs=0.06)
+    assert lines["idle_fires"] == "1"
+
+
+def test_hits_script_without_the_offset_finds_no_hit(tmp_path):
+    shifted_case(tmp_path, 500)
+    result = run_hits(str(tmp_path))
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert lines["single_fires"] == "0"
+    assert lines["burst_wrong_frames"] == "3"
+
+
+def test_hits_script_fails_on_a_garbled_offset(tmp_path):
+    shifted_case(tmp_path, 500)
+    result = run_hits(str(tmp_path), "five hundred")
+    assert result.returncode != 0
