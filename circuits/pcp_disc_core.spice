@@ -2,9 +2,9 @@
 + out_plus out_minus vdda vssa
 
 * STORAGE CAPACITORS
-* inner plates on the top plate, so the bottom plate's substrate capacitance sits on the driven outer nodes
-xcplus plus inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
-xcminus minus minus_outer sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+* inner plates on the bottom plate, so its substrate capacitance stays off the shaper output
+xcplus inp plus sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, c0 is the top plate (capm), c1 the metal3 bottom plate
+xcminus minus_outer minus sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, c0 is the top plate (capm), c1 the metal3 bottom plate
 
 * INNER-PLATE T-SWITCHES
 * nfets only: at vb the pfet of a transmission gate has under 1.1 V of gate drive and stays off

@@ -168,14 +168,13 @@ def mirror_switch(x_inner, y_top, size, nets, side):
 
 
 # STORAGE CAPACITOR
-def mim(x0, y0, w, l, plate):
+def mim(x0, y0, w, l):
     rect(CAPM, x0, y0, x0 + w, y0 + l)
     rect(MET3, x0 - 0.14, y0 - 0.14, x0 + w + 0.14, y0 + l + 0.14)
     rect(MET4, x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
     for x in array(x0 + 0.14, x0 + w - 0.14, 0.2, 0.4):
         for y in array(y0 + 0.14, y0 + l - 0.14, 0.2, 0.4):
             box(VIA3, x, y, 0.2, 0.2)
-    label(MET4, plate, x0 + w / 2, y0 + l / 2)
 
 
 # LOAD RESISTOR
@@ -407,9 +406,10 @@ for side, plate, middle, outer_net in ((-1, "plus", "bl_middle", "vb"), (1, "min
         vline(MET1, pad[0], pad[1], line)
         via1(pad[0], line)
 
-    stack(inner[plate], y_switch_top - 1.0, 4)
-    stack(x, y_land, 4)
-    vline(MET4, x, y_land, y_cap + 0.3, 0.5)
+    stack(inner[plate], y_switch_top - 1.0, 3)
+    stack(x, y_land, 3)
+    vline(MET3, x, y_land, y_cap + 0.3, 0.5)
+    label(MET3, plate, x, y_cap - 0.5)
     if side < 0:
         hline(MET2, park["vb"], -park["vb"], y_vb)
         hline(MET2, park_pad[0], -park_pad[0], y_az_fb_b)
@@ -429,8 +429,8 @@ label(MET1, "az_ref_b", columns[-1] + 0.61, bar)
 label(MET1, "vth", columns[2], y_switch_top - 0.5)
 vline(MET1, columns[0], y_switch_tap, y_switch_top - 0.5)
 vline(MET1, columns[1], y_switch_top - 0.5, y_az_fb)
-stack(columns[1], y_az_fb, 3)
-vline(MET3, columns[1], y_az_fb, y_cap, 0.5)
+stack(columns[1], y_az_fb, 4)
+vline(MET4, columns[1], y_az_fb, y_cap + 0.3, 0.5)
 ref_right = x_chain - 0.465
 
 x0 = -x_chain - (0.29 + INPUT_SWITCH["l"] + 0.33)
@@ -439,8 +439,8 @@ extend_gates(gates, INPUT_SWITCH["l"], y_switch_top, bar)
 gate_bar(gates, INPUT_SWITCH["l"], bar, -ref_right)
 vline(MET1, columns[1], y_switch_tap, y_switch_top - 0.5)
 vline(MET1, columns[0], y_switch_top - 0.5, y_az_fb)
-stack(columns[0], y_az_fb, 3)
-vline(MET3, columns[0], y_az_fb, y_cap, 0.5)
+stack(columns[0], y_az_fb, 4)
+vline(MET4, columns[0], y_az_fb, y_cap + 0.3, 0.5)
 label(MET1, "inp", columns[0], y_switch_top - 0.5)
 for x in (-ref_right, ref_right):
     vline(MET1, x, bar, y_az_ref)
@@ -450,8 +450,8 @@ label(MET2, "az_ref", 0, y_az_ref)
 
 # STORAGE CAPACITORS
 gap = 1.8
-mim(-gap / 2 - STORAGE_CAP["w"], y_cap, STORAGE_CAP["w"], STORAGE_CAP["l"], "plus")
-mim(gap / 2, y_cap, STORAGE_CAP["w"], STORAGE_CAP["l"], "minus")
+mim(-gap / 2 - STORAGE_CAP["w"], y_cap, STORAGE_CAP["w"], STORAGE_CAP["l"])
+mim(gap / 2, y_cap, STORAGE_CAP["w"], STORAGE_CAP["l"])
 
 library = gdstk.Library("pcp_disc_core", unit=1e-6, precision=5e-9)
 library.add(cell)
