@@ -2,7 +2,7 @@
 + out_plus out_minus vdda vssa
 
 * STORAGE CAPACITORS
-* inner plates on the bottom plate, so its substrate capacitance stays off the shaper output
+* inner plates on the metal3 bottom plate, so inp carries only the top plate and its short riser
 xcplus inp plus sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, c0 is the top plate (capm), c1 the metal3 bottom plate
 xcminus minus_outer minus sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, c0 is the top plate (capm), c1 the metal3 bottom plate
 
