@@ -3,6 +3,6 @@ lone hit and burst through the whole channel with the threshold raised by offset
 .include $ROOT/benches/channel.inc
 * vth raised by the worst residual offset (3 sigma, 1.107 mV at ff_hot) plus the worst drift
 * across a 20 us hold (0.055 mV at ff_hot), both from the schematic runs of the offset and drift benches
-.param vth=5.56m
+.param vth={4.2m + 1.16m}
 .include $ROOT/benches/hits_pattern.inc
 .end

@@ -20,7 +20,7 @@ ihit in 0 pulse(0 89n 66n 50p 50p 1.75n 5n)
 * positive from source to drain). The phase generator is the remainder of vdda, so it also carries
 * the small capacitive currents of the other blocks into vdda.
 .tran 50p 170n
-.save v(hit) i(vdda) i(vddd)
+.save v(hit) v(vdda) v(vddd) i(vdda) i(vddd)
 + @m.xchannel.xcsa.xld.msky130_fd_pr__pfet_01v8[id]
 + @m.xchannel.xcsa.xpd.msky130_fd_pr__pfet_01v8[id]
 + @m.xchannel.xcsa.xcnp.msky130_fd_pr__pfet_01v8[id]
@@ -45,8 +45,10 @@ ihit in 0 pulse(0 89n 66n 50p 50p 1.75n 5n)
 run
 meas tran vdda_current avg i(vdda) from=70n to=170n
 meas tran vddd_current avg i(vddd) from=70n to=170n
-let vdda_uw = -vdda_current * @vdda[dc] * 1e6
-let vddd_uw = -vddd_current * @vddd[dc] * 1e6
+meas tran vdda_level avg v(vdda) from=70n to=170n
+meas tran vddd_level avg v(vddd) from=70n to=170n
+let vdda_uw = -vdda_current * vdda_level * 1e6
+let vddd_uw = -vddd_current * vddd_level * 1e6
 let power_uw = vdda_uw + vddd_uw
 
 * CSA
