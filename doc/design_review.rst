@@ -4,8 +4,10 @@ Design review
 We keep here every failing case found by reading the plan and by simulating the first cut, with
 what was done about it and the run that shows it. Runs named ``signoff run`` are the full run of
 ``signoff/channel.toml`` that ``make check`` makes; the others are ``signoff sim
-signoff/channel.toml BENCH --corner CORNER``. Every figure is from the schematic with wire-load
-estimates.
+signoff/channel.toml BENCH --corner CORNER``. The figures of the first two tables are from the
+first cut's schematic with wire-load estimates. Those of the later tables are from commit 3c7c140 or
+later, where every bench that includes the discriminator simulates its core as extracted from the
+drawing and the rest as schematic.
 
 Plan review
 -----------
@@ -80,8 +82,12 @@ Plan review
    * - R8
      - Rows held on the extracted discriminator pass on its schematic.
      - moderate
-     - The pending list carries ``disc_schematic`` until the core is drawn.
-     - Not built: the layout and its planted fault.
+     - The core is drawn (``layout/pcp_disc_core.py``) and every channel bench simulates its
+       extraction.
+     - ``signoff run signoff/disc_core.toml``: zero DRC errors, LVS match, ``core_offset`` within
+       0.021 mV. The lone-hit peak at tt fell from 9.31 mV (schematic core) to 8.45 mV (extracted),
+       see L1. The planted fault ``tests/faults/disc_core_route_under_cap.patch`` is caught by
+       ``autozero_from_cold`` (3.4 to 3.8 mV against 0.02 to 0.58 mV).
    * - R9
      - The auto-zero loop had about 22 deg of phase margin.
      - moderate
@@ -164,3 +170,118 @@ Found while simulating
      - None yet. A shaper baseline restorer was tried and removed
        (``doc/failures/baseline_restorer.rst``).
      - ``inject``: 3 of 32 at tt (pending).
+
+Review of the first cut
+-----------------------
+
+Cases measured on the first cut and on the revision of the plan. The covering runs are
+``signoff sim`` runs at commit 3c7c140 unless another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it, and what it shows
+   * - F1
+     - Each reset leaves 7 to 22 mV at the shaper over 1.0 to 5.0 ns of the next frame, and burst
+       hits and injections start on it.
+     - serious
+     - None kept. Three recorded attempts with a shaper clamp and an output-side dummy
+       (doc/frame_hygiene.rst) either made the reset loop diverge or fired the discriminator with
+       the clamp's own release. The cause is the CSA's reset residue, returned at its output with a
+       gain of (Cin + Cf)/Cf.
+     - ``frame_hygiene`` (row ``frame_hygiene``) at every corner: 11.7, 15.8 and 13.5 mV at tt,
+       ss_cold and ff_hot (pending). ``inject`` counts 2, 2 and 0 of 32.
+   * - F2
+     - Threshold over noise needs 21 % less noise power at ff_hot.
+     - serious
+     - Budget in ENC at ff_hot (doc/noise.rst). The set that reached 8.03 on ``.noise`` made the
+       reset diverge in the channel and was withdrawn.
+     - ``noise`` at every corner: 6.84, 7.54 and 6.46 at tt, ss_cold and ff_hot (pending).
+   * - F3
+     - The noise bench loaded the shaper with 25 fF.
+     - moderate
+     - The discriminator itself, in its counting state, is the load.
+     - ``noise`` prints each device's share and the ENC; ``tests/test_noise_shares.py``.
+   * - F4
+     - The phase bench loaded the reset driver with a 0.84 um switch.
+     - moderate
+     - The CSA itself, on its own supply, is the load.
+     - ``phase``: the reset ends 0.63, 0.92 and 0.46 ns after the edge at tt, ss_cold and ff_hot
+       (0.60, 0.89 and 0.43 ns with the old load); ``reset_end_ss`` stays pending.
+   * - F5
+     - The discriminator draws more than its budget.
+     - serious
+     - The power bench prints every block's current from its own devices. Five recorded attempts
+       (doc/power.rst) did not close the budget without losing speed or CMFB margin.
+     - ``power`` at tt: 390.9 uW, discriminator 85.8 uA of which the decision chain 27.3 uA
+       (pending).
+   * - R10
+     - A clamp to vb would pull the shaper node 0.85 V each frame.
+     - serious
+     - No clamp is in the product; the clamps tried returned to vssa.
+     - ``frame_hygiene`` with the working copies of doc/frame_hygiene.rst, not kept.
+   * - R11
+     - A hygiene check at the hit's start alone misses a CSA that is still recovering.
+     - serious
+     - The row covers 1.0 to 5.0 ns in an idle frame after four kinds of frame.
+     - ``frame_hygiene`` and ``tests/test_frame_hygiene.py`` (window edges, sign and worst pick).
+   * - R12
+     - A clamp closed from the clock edge loads the CSA during the reset.
+     - serious
+     - Confirmed: with the shaper capacitor clamped during the reset the loop diverged (attempt 2
+       of doc/frame_hygiene.rst).
+     - ``charge`` prints the pedestal after a 200 aC hit at every corner: +30.8, +2.3 and +16.6 aC
+       at tt, ss_cold and ff_hot (row ``pedestal_after_large``, pending at tt).
+   * - R13
+     - The power plan did not close.
+     - serious
+     - Measured per block first (F5); no current was moved to the CSA.
+     - ``power`` at tt, as F5.
+   * - R14
+     - Small noise cuts reach about 6 at ff_hot.
+     - serious
+     - Longer shaping needs the clean frame that F1 did not reach; three recorded attempts.
+     - ``noise``, as F2.
+   * - L1
+     - The storage capacitor's plates load the shaper node: a floating plate's parasitic reaches
+       inp through the 1 pF in series, and the lone-hit peak falls 9 %.
+     - serious
+     - Bottom plates turned to the inner side, which moved 7.5 fF off inp but not off the path
+       (doc/failures/extracted_core_peak.rst). The threshold is set at half the extracted peak.
+     - ``hits`` at tt on the extracted core: 8.45 mV, the third burst hit fires 4.14 ns after its
+       start, so ``burst_hits``, ``hit_delay`` and ``idle_frames`` now miss at tt (pending).
+   * - L2
+     - The power bench named devices inside the core, which the extraction renames.
+     - moderate
+     - A1 is read at its tail, outside the core.
+     - ``power`` at tt.
+   * - L3
+     - On the extracted core the CMFB loop has 41.3 to 44.5 deg at the three corners.
+     - serious
+     - The CMFB diode at twice the control pfets' width (doc/failures/cmfb_margin_extracted.rst).
+     - ``cmfb_loop`` at every corner: 61.3 to 64.7 deg; ``offset`` fires in all 30 samples.
+   * - X1
+     - The CMFB loop had 41 to 44.6 deg at the five crossings of the ranges, before L3's fix.
+     - moderate
+     - The fix of L3; the crossings were not run again after it, so the case stays listed as
+       ``crossing_cmfb``.
+     - ``make crossings`` (doc/crossings.rst).
+   * - X2
+     - The CSA's reset loop has 41.8 deg at ss_rc_low, and no crossover in the bench's sweep at
+       ff_cold_high and ff_rc_high.
+     - moderate
+     - None yet; listed as ``crossing_csa_reset``.
+     - ``make crossings`` (doc/crossings.rst).
+   * - X3
+     - The pedestal after a 200 aC hit reaches -92 aC at ff_hot_low.
+     - moderate
+     - None yet, as F1; listed as ``crossing_pedestal``.
+     - ``make crossings`` (doc/crossings.rst).
+
+The architecture did not change in this revision: the clamp and its phase, the only new switch and
+phase that were tried, are not in the product, so no review of a changed plan was made.

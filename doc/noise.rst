@@ -13,84 +13,66 @@ noise to charge with the peak of a lone hit in a clean frame of the same front e
 periodic noise analysis, so every figure here is an estimate from ``.noise`` with the reset held
 open.
 
-Budget at ff_hot
-----------------
+Present figures
+---------------
 
-ff_hot binds: the feedback capacitor is smallest there and the temperature highest. At that corner
-the threshold of the typical corner is worth 80 aC times the ratio of the typical to the ff_hot
-peak, which was 84 aC for the first cut. Threshold over noise of 7.5 needs an ENC of 11.2 aC.
+The front end is the first cut's: CSA at 100 uA with a 50 fF band limit, shaper 110 fF with
+14 kohm. The threshold is 4.2 mV, half the typical lone-hit peak with the extracted discriminator
+core (``hits`` at tt, 8.45 mV). Noise bench at commit 3c7c140, schematic, with the extracted core's
+parent as the load.
 
-.. list-table:: ENC at ff_hot by source (aC rms)
+.. list-table::
    :header-rows: 1
 
-   * - Source
-     - First cut
-     - Now
-   * - CSA input device, thermal
-     - 10.6
-     - 7.0
-   * - CSA input device, 1/f
-     - 5.6
-     - 5.1
-   * - CSA load pfet
-     - 5.8
-     - 3.2
-   * - Shaper resistor
-     - 4.5
-     - 2.9
-   * - CSA pfet cascode
-     - 2.9
-     - 2.0
-   * - CSA nfet cascode
-     - 2.4
-     - 1.6
-   * - Cascode gate bias
-     - 3.0
-     - under 1
-   * - Rest
-     - 1.5
-     - 1.4
-   * - Total
-     - 15.0
-     - 10.1
-   * - Threshold over noise
-     - 5.6
-     - 8.0
+   * - Corner
+     - Noise
+     - Threshold over noise
+     - Clean-frame peak
+     - ENC
+   * - tt
+     - 0.614 mV
+     - 6.84
+     - 7.80 mV
+     - 12.6 aC
+   * - ss_cold
+     - 0.557 mV
+     - 7.54
+     - 7.40 mV
+     - 12.0 aC
+   * - ff_hot
+     - 0.650 mV
+     - 6.46
+     - 7.40 mV
+     - 14.1 aC
 
-The first-cut column is the ``noise`` bench at ff_hot run on the first cut's circuits (commit
-c7140c5) with today's bench. The second is the same bench on the present front end. Threshold over
-noise is the threshold in charge at ff_hot (half the typical peak, 80.9 aC now) over the ENC. The
-row itself divides ``vth`` by the rms noise, so it reads the same once ``vth`` is set to half the
-typical peak of the channel.
-
-What moved it
--------------
-
-- The CSA band limit grew from 50 to 160 fF. White series noise falls faster with the bandwidth
-  than the peak does, and the peaking time grows by about 0.3 ns.
-- The shaper capacitor grew from 110 to 220 fF with the same 14 kohm, so tau_s is near 4 ns. Less
-  of the CSA step is lost to the discriminator's input capacitance, and the resistor's kT/C is
-  spread over a larger node. The pulse no longer returns to the baseline inside the frame, so the
-  shaper clamp restores it every frame.
-- The load pfet runs at about 0.4 V of overdrive (2/4 um fingers instead of 2/2 um). To make room,
-  the pfet cascode is three times wider with its bulk on its source, which lowers its source from
-  1.36 V to about 1.15 V.
-- The cascode gate capacitor grew from 100 to 400 fF, which rolls the bias noise off near 4 MHz.
-- The CSA current rose from 100 to 116 uA with the band limit holding tau_a.
-- The input device was left alone. Its thermal and 1/f parts pull its area in opposite directions,
-  and at 24/0.15 um it sits close to the optimum for this detector capacitance.
+The row needs 7 at every corner and misses at tt and ff_hot. At ff_hot the noise power is 64 % input
+device (15 % of it 1/f), 15 % load pfet, 9.6 % shaper resistor and 3.1 % pfet cascode. The
+first cut's CI run read 5.55 at ff_hot (0.79 mV against a 4.4 mV threshold) with a 25 fF capacitor
+as the bench's load. The rise to 6.46 came with the discriminator, and then its extracted core, as
+the load; the change was not split by cause.
 
 Attempts on the row
 -------------------
 
-Each attempt was judged by the same bench at tt, ss_cold and ff_hot, with the threshold taken as
-half the clean-frame peak at typical.
+The budget was kept in ENC at ff_hot, where the feedback capacitor is smallest and the temperature
+highest. Threshold over noise of 7.5 there needs an ENC near 11 aC against 15 aC for the first
+cut. Each attempt was judged by the noise bench at the three corners, with the threshold taken as
+half the clean-frame peak at typical, and then by the channel benches.
 
-#. Cascode gate capacitor, band limit raised to 220 fF, the lower-noise load: 7.16 at ff_hot, with
-   the peak down from 8.3 to 6.2 mV. A larger shaper capacitor with the resistor cut to hold tau_s
-   at 1.5 ns made it worse (5.9), because the CSA's band limit then came from a resistive load.
-#. The shaper capacitor at 220 fF with the resistor kept at 14 kohm, band limit 160 fF, CSA at
-   116 uA: 8.03 at ff_hot, 8.70 at tt and 9.74 at ss_cold, with a 9.5 mV peak at typical.
+#. Cascode gate capacitor 400 fF, band limit 220 fF, the load pfet at 0.4 V of overdrive (2/4 um
+   fingers) with a wider pfet cascode: 7.16 at ff_hot on ``.noise``, with the peak down from 8.3 to
+   6.2 mV.
+#. Shaper capacitor 220 fF with the resistor kept at 14 kohm (tau_s near 3 ns), band limit 160 fF,
+   CSA at 116 uA: 8.03 at ff_hot, 8.70 at tt and 9.74 at ss_cold on ``.noise``, with a 9.5 mV
+   peak. In the channel the reset no longer settled and the CSA's residue grew from frame to frame
+   (doc/failures/reset_loop_divergence.rst), so the lone hit did not fire at tt.
+#. The same with the band limit back at 50 fF: 6.75 at ff_hot (0.845 mV against half an 11.4 mV
+   peak), the reset converged, but the first frame after auto-zero moved the shaper output by
+   8.7 mV and fired the discriminator, the power rose to 367 uW before the hits were counted, and
+   the pedestal of the shaper's longer tail was +87 aC at tt.
 
-The clamp samples kT/C on the shaper node when it opens (about 0.12 mV rms on 270 fF at 70 C),
-which ``.noise`` cannot see. Added in quadrature it takes about 3 % off the ratio.
+None was kept: the second and third need a frame that the reset leaves clean
+(doc/frame_hygiene.rst). The row stays on the pending list with 6.46 at ff_hot.
+
+.noise holds the reset open, so the reset's kT/C, sampled on the CSA input and returned at its
+output with a gain of about 17, is not in these figures.

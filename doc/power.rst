@@ -11,7 +11,8 @@ of the other blocks into vdda.
 Budget at typical
 -----------------
 
-Figures from the power bench at tt on the schematic, at commit e73a790 (run ``pwr-power-split``).
+Figures from the power bench at tt with the first cut's CSA and the extracted discriminator core, at
+commit 3c7c140 (``signoff sim signoff/channel.toml power --corner tt``).
 
 .. list-table::
    :header-rows: 1
@@ -20,27 +21,33 @@ Figures from the power bench at tt on the schematic, at commit e73a790 (run ``pw
      - Target
      - Measured
    * - CSA
-     - 116 uA
-     - 114.0 uA
+     - 100 uA
+     - 100.9 uA
    * - Discriminator
      - 45 to 50 uA
-     - 67.0 uA
+     - 85.8 uA
    * - Bias and baseline
      - 6 uA
      - 4.0 uA
    * - Phase generator (remainder)
-     - 8 to 12 uA
-     - 10.1 uA
+     - 8 uA
+     - 10.6 uA
    * - Logic (vddd)
-     - 
-     - 9.0 uA
+     - 25 uA
+     - 15.8 uA
    * - Channel
      - 360 uW
-     - 367.3 uW (vdda 351.2 uW, vddd 16.1 uW)
+     - 390.9 uW (vdda 362.4 uW, vddd 28.5 uW)
 
-The discriminator splits into A1 (27.6 uA), A2 (22.1 uA), the tail, reference and CMFB copies
-(8.1 uA) and the decision chain (9.2 uA). The row needs 4.1 uA less on vdda to pass, and the
-target asks for about 20 uA less in the discriminator.
+The discriminator splits into A1 (27.4 uA, read at its tail because its loads are in the drawn
+core), A2 (22.9 uA), the tail, reference and CMFB copies (8.2 uA) and the decision chain
+(27.3 uA). The row needs 17 uA less on vdda.
+
+An earlier split of the same bench (run ``pwr-power-split``, commit e73a790) read 67.0 uA for the
+discriminator and 9.0 uA of logic, with the CSA at 114 uA. On that front end the lone hit did not
+reach the threshold, so nothing fired: the decision chain drew 9.2 uA at rest. With a hit in every
+frame the first decision inverter crosses its trip twice a frame and draws 27 uA, which is where the
+plan's 40 uA for the whole discriminator is lost.
 
 Where the discriminator's current goes
 --------------------------------------
@@ -62,9 +69,9 @@ trade:
 - Less gain moves A2's rest point towards the trip, and the decision inverter takes back what the
   amplifiers save.
 
-The whole-channel ``hits`` bench was not used as the speed reference, because on the base commit it
-already misses at tt: the lone-hit peak at the shaper is 5.26 mV against the 4.4 mV threshold
-(run ``pwr-hits-base-tt``).
+The typed-in ``disc_burst`` bench was the speed reference for the first three attempts, because the
+whole-channel ``hits`` bench missed at tt on their base commit (lone-hit peak 5.26 mV against a
+4.4 mV threshold, run ``pwr-hits-base-tt``).
 
 Attempts
 --------
@@ -89,16 +96,26 @@ are not kept.
    * - Tail bias and reference branches halved with half-width pfets
      - A1's outputs held at the tail, no hit fires
      - ``pwr-att3-burst-tt``
+   * - First decision inverter and its replica at 0.84/1.68 um, 0.3 um long (same area)
+     - decision chain 4.0 uA, channel 324 uW, but the typed-in lone hit at ss_cold fires at
+       4.35 ns and the second burst hit is missed
+     - ``power`` at tt, ``disc_burst`` at ss_cold
+   * - A2 at 36 uA (tail 1.5 times), for speed rather than power
+     - on the extracted core the tt burst is met (worst delay 3.94 ns) but ss_cold still misses two
+       burst frames, and the discriminator draws 97 uA (A2 34.2 uA)
+     - ``hits`` at tt, ss_cold and ff_hot, ``power`` at tt
 
-The first change is ``doc/failures/a2_current_speed.rst`` and the third
-``doc/failures/bias_copies_half_width.rst``. The second keeps the speed but saves only 0.3 uA, so
-it was not kept. The short mirror alone (100 kohm) brings the third burst hit at ss_cold to
-3.915 ns, 80 ps of margin that a later change can spend.
+The first change is ``doc/failures/a2_current_speed.rst``, the third
+``doc/failures/bias_copies_half_width.rst`` and the fourth
+``doc/failures/decision_inverter_quarter.rst``. The second keeps the speed but saves only 0.3 uA. The
+fifth buys the typical corner at 20 uW more, while the burst row stays open at ss_cold, so it was not
+kept either. The short mirror alone (100 kohm) brings the third burst hit at ss_cold to 3.915 ns,
+80 ps of margin that a later change can spend.
 
 Open
 ----
 
-The discriminator stays at 67.0 uA and the power row at 367.3 uW. A 45 to 50 uA discriminator at
+The discriminator stays at 85.8 uA and the power row at 390.9 uW after five recorded attempts. A 45 to 50 uA discriminator at
 today's speed needs either A1 at a lower current with larger load resistors and smaller fixed
 loads, which are inside the drawn core, or a first decision stage with a lower rest current whose
 trip is still matched by the baseline replica in pcp_bias.
