@@ -20,7 +20,7 @@ xrefmargin ref_low tail_copy vssa sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 koh
 xcmtail cm_tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, so the control side can reach 4 uA a side: with one, a sample at tt held A1's outputs at the tail
 xcmref cmfb reference cm_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmsense vdda common_sense cm_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcmdiode cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the control pfets: half the loop gain keeps 61 deg with the extracted core (cmfb_loop)
+xcmdiode cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ 1.5 times the control pfets: 52 deg with the extracted core, with the range to auto-zero from cold (cmfb_loop, az_start)
 
 * A2
 xa2tail tail2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=2 nf=12 ad=3.48 as=3.48 pd=31 ps=31 $ 24 uA

@@ -136,7 +136,7 @@ order, the logic counts and the discriminator fires the typed-in burst. The miss
 - The CMFB loop's phase margin is 41 to 44.6 deg at every crossing, against 45 deg, while it is 49 to
   51 deg at the three corners on the schematic core, with the crossover near 90 MHz in every case.
   On the extracted core it then missed at the corners too, and the CMFB diode was widened
-  (doc/failures/cmfb_margin_extracted.rst, 61 to 65 deg at the corners). The crossings were not run
+  (doc/failures/cmfb_margin_extracted.rst, 52 to 54 deg at the corners). The crossings were not run
   again after that change, so the case stays listed in ``signoff/pending`` as ``crossing_cmfb``.
 - The CSA's reset loop has 41.8 deg at ss_rc_low, and at ff_cold_high and ff_rc_high the bench finds
   no crossover of the reset loop's gain in its sweep, so it prints no figure. A missing figure is a

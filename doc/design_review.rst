@@ -63,8 +63,9 @@ Plan review
      - The shaper output is tied to vssa during auto-zero through its own switch, released a frame
        after the inner plates; rst_n is released after the bias settles.
      - ``offset`` at every corner, 30 samples (``signoff run``): within 1.11 mV at three sigma.
-       ``az_start`` starts both inner plates at 0 V (see C3). The startup bench does not yet run
-       on into the rst_n release and a hit pattern at ss (pending).
+       ``az_start`` starts both inner plates at 0 V (see C3). ``startup_into_reset`` ramps both
+       supplies, releases rst_n at 2.52 us and runs the hit pattern at ss_cold: the lone hit fires,
+       the burst misses as in ``hits`` (rows ``startup_*``, pending).
    * - R6
      - The logic was priced at clock-pin energy only.
      - serious
@@ -263,8 +264,10 @@ Cases measured on the first cut and on the revision of the plan. The covering ru
    * - L3
      - On the extracted core the CMFB loop has 41.3 to 44.5 deg at the three corners.
      - serious
-     - The CMFB diode at twice the control pfets' width (doc/failures/cmfb_margin_extracted.rst).
-     - ``cmfb_loop`` at every corner: 61.3 to 64.7 deg; ``offset`` fires in all 30 samples.
+     - The CMFB diode at 1.5 times the control pfets' width
+       (doc/failures/cmfb_margin_extracted.rst); twice the width lost the auto-zero from cold.
+     - ``cmfb_loop`` at every corner: 51.7 to 54.0 deg; ``offset`` fires in all 30 samples;
+       ``az_start`` within 0.75 mV.
    * - X1
      - The CMFB loop had 41 to 44.6 deg at the five crossings of the ranges, before L3's fix.
      - moderate

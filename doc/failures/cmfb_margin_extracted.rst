@@ -6,10 +6,13 @@ With the discriminator core simulated as extracted, the CMFB loop's phase margin
 The crossover stayed near 94 MHz while the extracted wiring on A1's outputs and on the control
 gates lowered the loop's second pole.
 
-The CMFB diode is now twice the width of the control pfets, so the loop gain halves and the pole
-at the diode's node rises. The margin is 61.3, 61.7 and 64.7 deg at tt, ss_cold and ff_hot, and the
-30 mismatch samples of the offset bench all fire at every corner (within 1.11 mV at three sigma),
-so the control side still has the range that one sample once lacked.
+A wider CMFB diode lowers the loop gain and raises the pole at the diode's node. At twice the
+control pfets' width the margin was 61 to 65 deg, and the 30 mismatch samples of the offset bench
+all fired, but the auto-zero from cold no longer found a trip point at tt and ss_cold (az_start):
+the control side had lost the range that the first auto-zero needs when both plates start at 0 V.
+At 1.5 times the width the margin is 51.7, 54.0 and 52.8 deg at tt, ss_cold and ff_hot, az_start
+reads 0.16, 0.75 and -0.02 mV, and the offset bench stays within 1.11 mV at three sigma with every
+sample fired.
 
 Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
 then, with the core extracted, of the benches it names or of working copies of them that are not

@@ -20,9 +20,10 @@ CSA input steps the test voltage `vtest` once a frame, so a wafer tester can cou
           +---------------------------------------------------------------+
 ```
 
-This is a first cut on transistors. Every figure below comes from the schematic with wire-load
-estimates; nothing is drawn or extracted yet, and the real-number model, the logic's self-checking
-bench and the controller's flow are not built.
+The channel runs on transistors. The discriminator core (storage capacitors, their switches and
+A1's input pair with its cascodes and loads) is drawn by `layout/pcp_disc_core.py` and every channel
+bench simulates its extracted netlist; the rest is schematic with wire-load estimates. The
+real-number model, the logic's self-checking bench and the controller's flow are not built.
 
 ## Blocks
 
@@ -30,7 +31,8 @@ bench and the controller's flow are not built.
 |---|---|---|
 | pcp_csa | `circuits/pcp_csa.spice` | cascoded NMOS-input stage at 100 uA, PMOS cascode load, 5 fF MIM feedback, reset switch with dummy |
 | pcp_shaper | `circuits/pcp_shaper.spice` | 110 fF MIM in series, 14 kohm res_high_po to vssa |
-| pcp_disc | `circuits/pcp_disc.spice` | two 1 pF IOS capacitors with T-switches, A1 with CMFB, A2, decision inverters, hit gating |
+| pcp_disc_core | `circuits/pcp_disc_core.spice`, `layout/pcp_disc_core.py` | two 1 pF IOS capacitors with T-switches and outer-plate switches, A1's input pair, cascodes and loads; drawn |
+| pcp_disc | `circuits/pcp_disc.spice` | the core, A1's tail and CMFB, A2, decision inverters, hit gating |
 | pcp_inject | `circuits/pcp_inject.spice` | 3 fF MIM and its switches |
 | pcp_phase | `circuits/pcp_phase.spice` | reset one-shot, injection edge, non-overlapping switch phases and drivers |
 | pcp_bias | `circuits/pcp_bias.spice` | constant-gm reference with start-up, baseline replica powered during auto-zero, 2.3 pF on vb |
@@ -46,7 +48,7 @@ bench and the controller's flow are not built.
 | rst_n | input | reset, low for at least 200 ns after the bias has settled |
 | test_en | input | test mode: one injection a frame |
 | az_req | input | refresh request, a pulse at least every 20 us |
-| vth | input | threshold above the baseline, referred to vssa (4.4 mV) |
+| vth | input | threshold above the baseline, referred to vssa (4.2 mV) |
 | vtest | input | injection step (53 mV for 160 aC) |
 | count_0 to count_11 | output | hit count |
 | hit | output | discriminator output |
@@ -105,7 +107,10 @@ kit (default `/opt/pdk`).
 
 `make` synthesises `rtl/pcp_ctrl.sv` with Yosys to sky130_fd_sc_hd cells and writes its SPICE
 netlist to `build/rtl/pcp_ctrl.spice`; `make sizing` sweeps the gm/ID and delay tables under
-`sizing/`. `.ci/run` installs the Python packages and any missing Debian packages and calls
+`sizing/`, and writes the drawn core to `build/gds/pcp_disc_core.gds`. `make layout-plot` redraws
+`doc/pcp_disc_core.png` from it with KLayout's Python module. `make crossings` runs each block's
+shortest bench at the crossings of the ranges (`doc/crossings.rst`); it is not part of CI.
+`.ci/run` installs the Python packages and any missing Debian packages and calls
 `make check`.
 
 ## Tools
@@ -117,13 +122,20 @@ netlist to `build/rtl/pcp_ctrl.spice`; `make sizing` sweeps the gm/ID and delay 
 | Yosys (with read_slang) | synthesis of the controller |
 | Icarus Verilog | the controller's reset test |
 | Python 3 with NumPy, pytest | post-processing of the benches, netlist writer, tests |
+| gdstk | the drawing of the discriminator core |
+| KLayout (Python module) | the plot of the drawn core |
 
 Only a run whose last line reads SIGNOFF PASS is signed off. While rows are pending a run ends in
-SIGNOFF OPEN, and this first cut is not signed off.
+SIGNOFF OPEN, and this revision is not signed off.
 
 ## Documents
 
 - `doc/design_review.rst` keeps the review's cases, their fixes and the runs that cover them.
 - `doc/power.rst` keeps the power budget by block and the attempts to close it.
+- `doc/noise.rst` keeps the noise budget in equivalent noise charge and the attempts on its row.
+- `doc/frame_hygiene.rst` describes what the reset leaves in the next frame and the attempts to
+  remove it.
+- `doc/crossings.rst` records the runs at the crossings of the specification's ranges.
+- `doc/pcp_disc_core.png` is the drawn core, made by `make layout-plot`.
 - `doc/failures/` holds a short note on each design failure met so far, with its cause and fix.
 - `sizing/README.rst` describes the sizing tables.
