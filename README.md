@@ -57,45 +57,57 @@ real-number model, the logic's self-checking bench and the controller's flow are
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` as run by `make check`, all on the schematic, at the
-corner where the row is worst (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C; ff_hot: 1.89 V, 70 C). Rows
-that are missed are listed in `signoff/pending`.
+Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit 9e6e230, at
+the corner where the row is worst (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C; ff_hot: 1.89 V, 70 C).
+"Extracted" marks a bench that simulates the discriminator core as extracted from its drawing, with
+the other blocks as schematic; "schematic" marks a bench without the discriminator. The noise bench
+loads the schematic front end with the discriminator whose core is extracted. Rows that are missed
+are listed in `signoff/pending`.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| train_count_tt | 0 counts | 0 | tt | met |
-| single_hit | 1 fire | 1 | every corner | met |
-| burst_hits | 0 frames | 2 | ss_cold | missed (0 at tt and ff_hot) |
-| hit_delay | at most 4 ns | burst hits not fired | ss_cold | missed (3.76 ns at tt, 3.44 ns at ff_hot) |
-| threshold_half_peak | 0.48 to 0.52 | 0.498 | tt | met |
-| threshold_snr | at least 7 | 5.55 | ff_hot | missed (5.94 at tt) |
-| residual_offset | within 2 mV, 3 sigma of 30 samples | -1.11 mV | ff_hot | met |
-| offset_drift | within 1 mV | 0.055 mV | ff_hot, 70 C | met |
-| inject_count | 32 counts | 0 | ff_hot | missed (3 at tt) |
-| inject_none | 0 counts | 0 | every corner | met |
-| inject_charge | 144 to 176 aC | 159.1 aC | tt | met |
-| power | at most 360 uW | 393 uW | tt | missed |
-| csa_stability | at least 45 deg | 51.1 deg | ss_cold | met |
-| cmfb_stability | at least 45 deg | 50.3 deg | tt | met |
-| autozero_stability | at least 45 deg | 82.3 deg | tt | met |
-| bias_startup | 0 to 10 us | 4.69 us | ss_cold, 100 us ramp | met |
-| model_qmin | within 15 % | | | not built |
-| logic_bench | 0 failures | | | not built |
-| logic_reset | 0 outputs | 0 | Icarus | met |
-| flow_route, flow_setup, flow_hold | | | | not built |
-| frame_4ns (stretch) | 0 frames | 2 | tt | missed |
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| train_count_tt | 0 counts | 0 | tt | extracted | met |
+| single_hit | 1 fire | 1 | every corner | extracted | met |
+| burst_hits | 0 frames | 3 | ss_cold | extracted | missed (1 at tt, 2 at ff_hot) |
+| hit_delay | at most 4 ns | burst hits not fired | ss_cold | extracted | missed (4.15 ns at tt, 4.02 ns at ff_hot) |
+| threshold_half_peak | 0.48 to 0.52 | 0.497 | tt | extracted | met |
+| threshold_snr | at least 7 | 6.46 | ff_hot | extracted | missed (6.84 at tt, 7.54 at ss_cold) |
+| residual_offset | within 2 mV, 3 sigma of 30 samples | -1.11 mV | ff_hot | extracted | met |
+| offset_drift | within 1 mV | 0.156 mV | ff_hot, 70 C | extracted | met |
+| inject_count | 32 counts | 0 | ff_hot | extracted | missed (2 at tt and ss_cold) |
+| inject_none | 0 counts | 1 | ss_cold | extracted | missed (0 at tt and ff_hot) |
+| inject_charge | 144 to 176 aC | 159.1 aC | tt | schematic | met |
+| power | at most 360 uW | 390.7 uW | tt | extracted | missed |
+| csa_stability | at least 45 deg | 51.1 deg | ss_cold | schematic | met |
+| cmfb_stability | at least 45 deg | 51.7 deg | tt | extracted | met |
+| autozero_stability | at least 45 deg | 79.3 deg | ff_hot | extracted | met |
+| bias_startup | 0 to 10 us | 4.69 us | ss_cold, 100 us ramp | schematic | met |
+| model_qmin | within 15 % | | | | not built |
+| logic_bench | 0 failures | | | | not built |
+| logic_reset | 0 outputs | 0 | Icarus | | met |
+| flow_route, flow_setup, flow_hold | | | | | not built |
+| frame_4ns (stretch) | 0 frames | 4 | tt | extracted | missed |
 
 The project's own rows keep cases of the design review (`doc/design_review.rst`).
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| idle_frames | 0 fires | 0 | every corner | met |
-| vdd_up_lone, vdd_up_burst, vdd_up_idle | 1, 0, 0 | 1, 0, 0 | tt | met |
-| vdd_down_lone, vdd_down_burst | 1, 0 | 1, 0 | tt | met |
-| raised_vth_lone | 1 fire | 1 | every corner | met |
-| raised_vth_burst | 0 frames | 3 | ss_cold | missed (1 at tt) |
-| raised_vth_delay | at most 4 ns | burst hits not fired | ss_cold, ff_hot | missed (4.48 ns at tt) |
-| autozero_from_cold | within 2 mV | 0.53 mV | ss_cold | met |
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| idle_frames | 0 fires | 1 | tt, ss_cold | extracted | missed (0 at ff_hot) |
+| vdd_up_lone, vdd_up_burst, vdd_up_idle | 1, 0, 0 | 1, 1, 1 | tt | extracted | burst and idle missed |
+| vdd_down_lone, vdd_down_burst | 1, 0 | 1, 1 | tt | extracted | burst missed |
+| raised_vth_lone | 1 fire | 0 | ss_cold | extracted | missed (1 at tt and ff_hot) |
+| raised_vth_burst | 0 frames | 3 | ss_cold | extracted | missed (2 at tt and ff_hot) |
+| raised_vth_delay | at most 4 ns | burst hits not fired | every corner | extracted | missed |
+| autozero_from_cold | within 2 mV | 0.75 mV | ss_cold | extracted | met |
+| startup_lone, startup_burst, startup_idle | 1, 0, 0 | 1, 3, 1 | ss_cold | extracted | burst and idle missed |
+| frame_hygiene | within 0.5 mV | 15.9 mV | ss_cold | extracted | missed (11.7 mV at tt) |
+| pedestal_after_large | within 20 aC | +30.8 aC | tt | schematic | missed (+2.3 aC at ss_cold, +16.6 aC at ff_hot) |
+
+The planted faults are each caught: `ctrl_inj_en_reset` by logic_reset, `csa_dummy_removed` by
+train_count_tt and the layout fault `disc_core_route_under_cap` by autozero_from_cold (3.77 mV at
+ff_hot). `signoff run signoff/disc_core.toml` signs off the drawn core alone: zero DRC errors, LVS
+match, and the trip point after auto-zero of the extracted core with the rest of the discriminator
+schematic (row core_offset) within 0.02 mV at every corner.
 
 ## Using it
 
