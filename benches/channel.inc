@@ -16,7 +16,7 @@ cdiode in 0 50f
 
 * CLOCK
 * 100 ps edges through 50 ohm; rising edges cross half supply at {clock_start} plus one period, two ...
-.param clock_start=0
+.param clock_start=0 pattern_start=0
 vclk clk_source 0 pulse(0 {vddd} {clock_start + period - 50p} 100p 100p {period / 2 - 100p} {period})
 rclk clk_source clk 50
 

@@ -1,7 +1,6 @@
 shaper output in idle frames after each kind of frame
 .include $ROOT/benches/common.inc
 .include $ROOT/circuits/pcp_disc.spice
-.param threshold={vth}
 
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
@@ -24,7 +23,7 @@ vhold hold_source 0 pwl(0 {vdd} 30.3n {vdd} 30.4n 0)
 rhold hold_source csa_hold 1k
 vinj_en inj_en_source 0 pwl(0 0 85.3n 0 85.4n {vdd} 90.3n {vdd} 90.4n 0)
 rinj_en inj_en_source inj_en 1k
-vthreshold threshold_source 0 {threshold}
+vthreshold threshold_source 0 {vth}
 rthreshold threshold_source vth 1k
 vvtest vtest_source 0 {vtest}
 rvtest vtest_source vtest 50

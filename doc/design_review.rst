@@ -267,7 +267,7 @@ Cases measured on the first cut and on the revision of the plan. The covering ru
      - The CMFB diode at 1.5 times the control pfets' width
        (doc/failures/cmfb_margin_extracted.rst); twice the width lost the auto-zero from cold.
      - ``cmfb_loop`` at every corner: 51.7 to 54.0 deg; ``offset`` fires in all 30 samples;
-       ``az_start`` within 0.75 mV.
+       ``az_start`` within 0.75 mV (CI run at commit 9e6e230).
    * - X1
      - The CMFB loop had 41 to 44.6 deg at the five crossings of the ranges, before L3's fix.
      - moderate

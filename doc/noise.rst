@@ -57,7 +57,8 @@ Attempts on the row
 The budget was kept in ENC at ff_hot, where the feedback capacitor is smallest and the temperature
 highest. Threshold over noise of 7.5 there needs an ENC near 11 aC against 15 aC for the first
 cut. Each attempt was judged by the noise bench at the three corners, with the threshold taken as
-half the clean-frame peak at typical, and then by the channel benches.
+half the clean-frame peak at typical, and then by the channel benches. All were ``signoff sim`` runs
+of working copies that are not kept, with the discriminator core as schematic.
 
 #. Cascode gate capacitor 400 fF, band limit 220 fF, the load pfet at 0.4 V of overdrive (2/4 um
    fingers) with a wider pfet cascode: 7.16 at ff_hot on ``.noise``, with the peak down from 8.3 to
@@ -70,6 +71,9 @@ half the clean-frame peak at typical, and then by the channel benches.
    peak), the reset converged, but the first frame after auto-zero moved the shaper output by
    8.7 mV and fired the discriminator, the power rose to 367 uW before the hits were counted, and
    the pedestal of the shaper's longer tail was +87 aC at tt.
+
+A fourth trial kept the first cut's CSA and moved only the shaper to 220 fF with 7 kohm (tau_s near
+1.5 ns): the clean-frame peak fell to 7.46 mV at tt and the ratio to about 5.3 at ff_hot.
 
 None was kept: the second and third need a frame that the reset leaves clean
 (doc/frame_hygiene.rst). The row stays on the pending list with 6.46 at ff_hot.

@@ -76,8 +76,9 @@ whole-channel ``hits`` bench missed at tt on their base commit (lone-hit peak 5.
 Attempts
 --------
 
-All figures are schematic, from ``signoff sim`` runs of the benches named, on working copies that
-are not kept.
+All figures are from ``signoff sim`` runs of the benches named, on working copies that are not kept.
+The first three rows are schematic throughout (commit e73a790); the last two simulate the
+discriminator core as extracted (commit 3c7c140).
 
 .. list-table::
    :header-rows: 1
@@ -102,14 +103,15 @@ are not kept.
      - ``power`` at tt, ``disc_burst`` at ss_cold
    * - A2 at 36 uA (tail 1.5 times), for speed rather than power
      - on the extracted core the tt burst is met (worst delay 3.94 ns) but ss_cold still misses two
-       burst frames, and the discriminator draws 97 uA (A2 34.2 uA)
-     - ``hits`` at tt, ss_cold and ff_hot, ``power`` at tt
+       burst frames, the discriminator draws 97 uA (A2 34.2 uA), and the CMFB loop falls to
+       41.2 deg at tt
+     - ``hits`` at tt, ss_cold and ff_hot, ``power`` and ``cmfb_loop`` at tt
 
 The first change is ``doc/failures/a2_current_speed.rst``, the third
 ``doc/failures/bias_copies_half_width.rst`` and the fourth
 ``doc/failures/decision_inverter_quarter.rst``. The second keeps the speed but saves only 0.3 uA. The
-fifth buys the typical corner at 20 uW more, while the burst row stays open at ss_cold, so it was not
-kept either. The short mirror alone (100 kohm) brings the third burst hit at ss_cold to 3.915 ns,
+fifth buys the typical corner at 20 uW more but breaks the CMFB row, and the burst row stays open at
+ss_cold, so it was not kept either. The short mirror alone (100 kohm) brings the third burst hit at ss_cold to 3.915 ns,
 80 ps of margin that a later change can spend.
 
 Open

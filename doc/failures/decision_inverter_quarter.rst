@@ -11,5 +11,6 @@ inverter is on the delay path once its current is that low.
 
 The change was not kept; the power row stays open (doc/power.rst).
 
-Every figure in this note comes from `signoff sim` runs on the schematic of the design as it stood
-then, of the benches it names or of working copies of them that are not kept.
+Every figure in this note comes from `signoff sim` runs of the design as it stood then, with the
+discriminator core extracted and the rest schematic, of the benches it names or of working copies of
+them that are not kept.
