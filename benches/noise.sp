@@ -46,6 +46,12 @@ let snr = @vthreshold[dc] / onoise_total
 print noise_mv snr
 print all > noise_summary.txt
 
+* DENSITY
+* The summary keeps one point of the spectrum, so the density comes from a second run without it.
+noise v(shaper_out) vdummy dec 20 1meg 10g
+setplot noise3
+wrdata noise_density.txt onoise_spectrum
+
 * EQUIVALENT NOISE CHARGE
 * The same front end from its operating point, with one 160 aC hit; the reset is not modelled, so the
 * peak is that of a clean frame.

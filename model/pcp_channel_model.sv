@@ -20,6 +20,8 @@ module pcp_channel_model (
   real    reset_ns           = 0.45;   // reset pulse after each clock edge
   real    reset_residue      = 0.01;   // share of the frame's charge left after the reset
   real    pedestal_ac        = -5.0;   // charge left by the reset release
+  real    release_kick_mv    = -10.0;  // CSA output dip as the switch opens, until the dummy takes the charge
+  real    release_tau_ns     = 0.5;
   real    inject_ac          = 160.0;
   real    inject_delay_ns    = 0.65;   // injection edge after the clock edge
   real    shaper_gain        = 0.8;    // CR coupling into the discriminator's input
@@ -46,6 +48,8 @@ module pcp_channel_model (
     read_parameter("reset_ns", reset_ns);
     read_parameter("reset_residue", reset_residue);
     read_parameter("pedestal_ac", pedestal_ac);
+    read_parameter("release_kick_mv", release_kick_mv);
+    read_parameter("release_tau_ns", release_tau_ns);
     read_parameter("inject_ac", inject_ac);
     read_parameter("inject_delay_ns", inject_delay_ns);
     read_parameter("shaper_gain", shaper_gain);
@@ -68,8 +72,21 @@ module pcp_channel_model (
 
   always @(posedge clk) edge_ns = $realtime;
 
+  // DIODE CHARGE
+  // Kept exact between the input's changes, so the step size does not round a hit's charge.
+  real     diode_level_na = 0.0;
+  real     diode_charge_ac = 0.0;
+  realtime diode_since_ns = 0.0;
+
+  always @(diode_na) begin
+    diode_charge_ac = diode_charge_ac + diode_level_na * ($realtime - diode_since_ns);
+    diode_since_ns  = $realtime;
+    diode_level_na  = diode_na;
+  end
+
   // STATE
   real charge_ac;       // on the feedback capacitor
+  real kick_mv;         // release dip not yet recovered
   real csa_mv;          // CSA output above its reset level
   real shaper_cap_mv;   // voltage across the CR's capacitor
   real noise_band_mv;   // noise before the CR's high-pass
@@ -81,7 +98,8 @@ module pcp_channel_model (
 
   // STEP
   // Each first-order stage moves by its exact exponential factor over one step.
-  real csa_factor, shaper_factor, disc_factor, drain_factor;
+  real csa_factor, shaper_factor, disc_factor, drain_factor, kick_factor;
+  real delivered_ac, delivered_before_ac;
   real noise_hold, noise_kick, noise_slow_factor, noise_band_rms;
   logic was_reset, injected;
 
@@ -91,12 +109,15 @@ module pcp_channel_model (
     shaper_factor     = 1.0 - $exp(-step_ns / shaper_tau_ns);
     disc_factor       = 1.0 - $exp(-step_ns / disc_tau_ns);
     drain_factor      = reset_residue ** (step_ns / reset_ns);
+    kick_factor       = $exp(-step_ns / release_tau_ns);
     noise_band_rms    = noise_rms_mv * $sqrt((noise_rise_ns + noise_fall_ns) / noise_fall_ns);
     noise_hold        = $exp(-step_ns / noise_rise_ns);
     noise_kick        = noise_band_rms * $sqrt(1.0 - noise_hold * noise_hold);
     noise_slow_factor = 1.0 - $exp(-step_ns / noise_fall_ns);
 
     charge_ac     = 0.0;
+    kick_mv       = 0.0;
+    delivered_before_ac = 0.0;
     csa_mv        = 0.0;
     shaper_cap_mv = 0.0;
     noise_band_mv = 0.0;
@@ -114,9 +135,15 @@ module pcp_channel_model (
       // CSA
       // The diode's charge collects on the feedback capacitor, and the closed reset switch drains it.
       in_reset  = csa_hold || since_edge_ns < reset_ns;
-      charge_ac = charge_ac + diode_na * step_ns;
+      delivered_ac = diode_charge_ac + diode_level_na * ($realtime - diode_since_ns);
+      charge_ac = charge_ac + delivered_ac - delivered_before_ac;
+      delivered_before_ac = delivered_ac;
       if (in_reset) charge_ac = charge_ac * drain_factor;
-      if (was_reset && !in_reset) charge_ac = charge_ac + pedestal_ac;
+      kick_mv = kick_mv * kick_factor;
+      if (was_reset && !in_reset) begin
+        charge_ac = charge_ac + pedestal_ac;
+        kick_mv   = release_kick_mv;
+      end
       if (in_reset) injected = 1'b0;
       if (inj_en && !injected && since_edge_ns >= inject_delay_ns) begin
         charge_ac = charge_ac + inject_ac;
@@ -126,12 +153,13 @@ module pcp_channel_model (
       csa_mv = csa_mv + csa_factor * (csa_gain_mv_per_ac * charge_ac - csa_mv);
 
       // SHAPER
-      shaper_cap_mv = shaper_cap_mv + shaper_factor * (csa_mv - shaper_cap_mv);
+      // The release dip appears at the CSA output directly, faster than its closed-loop rise.
+      shaper_cap_mv = shaper_cap_mv + shaper_factor * (csa_mv + kick_mv - shaper_cap_mv);
       if (noise_kick > 0.0)
         noise_band_mv = noise_hold * noise_band_mv + noise_kick * $dist_normal(seed, 0, 1000000) * 1.0e-6;
       noise_slow_mv = noise_slow_mv + noise_slow_factor * (noise_band_mv - noise_slow_mv);
       noise_mv      = noise_band_mv - noise_slow_mv;
-      shaper_mv     = shaper_gain * (csa_mv - shaper_cap_mv) + noise_mv;
+      shaper_mv     = shaper_gain * (csa_mv + kick_mv - shaper_cap_mv) + noise_mv;
 
       // DISCRIMINATOR
       // Auto-zero ties the shaper output to the baseline and holds hit low.

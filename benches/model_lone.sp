@@ -1,0 +1,30 @@
+lone hit of a given charge through the whole channel
+.param charge_ac=160
+.include $ROOT/benches/common.inc
+.include $ROOT/benches/channel.inc
+
+* CONTROLS
+vrst rst_n_source 0 pwl(0 0 22.45n 0 22.55n {vddd})
+rrst rst_n_source rst_n 50
+vtest_en test_en_source 0 0
+rtest_en test_en_source test_en 50
+vvtest vtest_source 0 {vtest}
+vaz az_req_source 0 0
+raz az_req_source az_req 50
+
+* HIT
+* Counting starts at the 65 ns edge, and the hit starts in the third counting frame at 76 ns with
+* the diode's 1.8 ns pulse.
+ihit in 0 pulse(0 {charge_ac * 1e-18 / 1.8n} 76n 50p 50p 1.75n 1)
+
+.tran 50p 81n
+.save v(hit)
+.control
+run
+* detected: hit is low at the hit's start and rises through half supply before the frame ends
+meas tran at_start find v(hit) at=76n
+let window = (time gt 76n) * (time lt 80n)
+let detected = (at_start lt 0.9) * (vecmax(window * v(hit)) gt 0.9)
+print detected
+.endc
+.end

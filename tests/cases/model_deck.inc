@@ -1,0 +1,2 @@
+* included part
+rin in 0 1k

@@ -1,0 +1,4 @@
+test deck with $ROOT outside an include
+vin in 0 1
+.param path=$ROOT
+.end

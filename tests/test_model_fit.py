@@ -1,0 +1,182 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+import fit  # noqa: E402
+
+TIME = np.linspace(0.0, 10.0, 2001)   # ns
+
+
+# READERS
+
+def test_wrdata_known():
+    time, (csa, clock) = fit.read_wrdata(CASES / "model_wrdata.txt", 2)
+    assert time[1] == pytest.approx(1e-9)
+    assert csa[2] == pytest.approx(4e-3)
+    assert clock[1] == pytest.approx(1.8)
+
+
+def test_wrdata_wrong_count_missing_garbled():
+    with pytest.raises(fit.FitError):
+        fit.read_wrdata(CASES / "model_wrdata.txt", 3)
+    with pytest.raises(fit.FitError):
+        fit.read_wrdata(CASES / "no_such_file.txt", 2)
+    with pytest.raises(fit.FitError):
+        fit.read_wrdata(CASES / "model_wrdata_garbled.txt", 2)
+
+
+def test_printed_known_missing_garbled():
+    values = fit.read_printed(CASES / "model_printed.log", ["vth_mv", "offset_mv"])
+    assert values == {"vth_mv": 4.2, "offset_mv": -0.3125}
+    with pytest.raises(fit.FitError):
+        fit.read_printed(CASES / "model_printed.log", ["noise_mv"])
+    with pytest.raises(fit.FitError):
+        fit.read_printed(CASES / "model_printed.log", ["detected"])
+
+
+# WAVEFORMS
+
+def test_crossing_edges():
+    wave = np.where(TIME < 3.0, 0.0, 1.0) * np.where(TIME < 6.0, 1.0, 0.0)
+    assert fit.crossing(TIME, wave, 0.5, 0.0) == pytest.approx(3.0, abs=0.01)
+    assert fit.crossing(TIME, wave, 0.5, 0.0, rising=False) == pytest.approx(6.0, abs=0.01)
+    with pytest.raises(fit.FitError):
+        fit.crossing(TIME, wave, 0.5, 4.0)
+
+
+def test_lag_and_highpass_of_a_step():
+    step = np.where(TIME < 1.0, 0.0, 1.0)
+    assert fit.lag(TIME, step, 2.0)[np.searchsorted(TIME, 3.0)] == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert fit.highpass(TIME, step, 2.0)[np.searchsorted(TIME, 5.0)] == pytest.approx(math.exp(-2), abs=0.01)
+
+
+def test_pulse_charge():
+    charge = fit.pulse_charge(TIME, 1.0, 1.8, 89.0)
+    assert charge[-1] == pytest.approx(160.2)
+    assert charge[np.searchsorted(TIME, 1.0)] == pytest.approx(0.0)
+
+
+# FITS
+
+@pytest.mark.parametrize("gain", [0.2, -0.35])
+def test_gain_and_tau_recovered(gain):
+    charge = fit.pulse_charge(TIME, 1.0, 1.8, 89.0)
+    measured = gain * fit.lag(TIME, charge, 0.9)
+    found_gain, tau, misfit = fit.fit_gain_tau(measured, lambda t: fit.lag(TIME, charge, t), 0.02, 20.0)
+    assert found_gain == pytest.approx(gain, rel=0.01)
+    assert tau == pytest.approx(0.9, rel=0.01)
+    assert misfit < 1e-3
+
+
+def test_tau_at_the_range_end_fails():
+    charge = fit.pulse_charge(TIME, 1.0, 1.8, 89.0)
+    measured = fit.lag(TIME, charge, 5.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_gain_tau(measured, lambda t: fit.lag(TIME, charge, t), 0.02, 1.0)
+
+
+def crrc_density(frequency, rise, fall):
+    omega = 2 * math.pi * frequency * 1e-9
+    return 1e-8 * omega * fall / np.sqrt((1 + (omega * rise) ** 2) * (1 + (omega * fall) ** 2))
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3, 1.5), (1.5, 0.3)])
+def test_noise_band_in_both_orders(rise, fall):
+    frequency = np.logspace(6, 10, 81)
+    found_rise, found_fall = fit.fit_noise_band(frequency, crrc_density(frequency, rise, fall))
+    assert found_rise == pytest.approx(rise, rel=0.03)
+    assert found_fall == pytest.approx(fall, rel=0.03)
+
+
+def test_noise_band_needs_positive_points():
+    frequency = np.logspace(6, 10, 81)
+    density = crrc_density(frequency, 0.3, 1.5)
+    density[5] = 0.0
+    with pytest.raises(fit.FitError):
+        fit.fit_noise_band(frequency, density)
+
+
+def test_decision_recovered():
+    time = np.linspace(0.0, 80.0, 16001)
+    starts = [10.0, 25.0, 40.0, 55.0]
+    levels = [0.5, 1.0, 2.0, 8.0]
+    trip = 4.5
+    v_inp = np.zeros_like(time)
+    for start, level in zip(starts, levels):
+        v_inp[(time >= start + 0.05) & (time < start + 8.0)] = trip + level
+    fires = [fit.first_crossing_of_lag(time, v_inp - trip, 0.4, start) + 0.6 for start in starts]
+    tau, delay = fit.fit_decision(time, v_inp, fires, starts, trip)
+    assert tau == pytest.approx(0.4, rel=0.02)
+    assert delay == pytest.approx(0.6, abs=0.01)
+
+
+def test_decision_needs_three_fires():
+    with pytest.raises(fit.FitError):
+        fit.fit_decision(TIME, TIME, [1.0, 2.0], [0.0, 1.0], 4.0)
+
+
+# SEARCH
+
+def test_bisect_known_answer():
+    tried = []
+
+    def detected(charge):
+        tried.append(charge)
+        return charge >= 87.3
+
+    assert fit.bisect(detected, 40.0, 160.0, 2.0) == pytest.approx(87.3, abs=1.0)
+    assert len(tried) == 6
+
+
+def test_bisect_out_of_range_fails():
+    with pytest.raises(fit.FitError):
+        fit.bisect(lambda charge: False, 40.0, 160.0, 2.0)
+    with pytest.raises(fit.FitError):
+        fit.bisect(lambda charge: True, 40.0, 160.0, 2.0)
+    with pytest.raises(fit.FitError):
+        fit.bisect(lambda charge: True, 160.0, 40.0, 2.0)
+
+
+# DECKS
+
+def test_assemble_inlines_and_overrides(monkeypatch):
+    monkeypatch.setattr(bench, "ROOT", ROOT)
+    deck = bench.assemble("tests/cases/model_deck.sp", "/h.spice", "/n.spice", {"charge_ac": 95})
+    lines = deck.splitlines()
+    assert lines[:3] == ["test deck for the model bench's assembler", ".include /h.spice", ".include /n.spice"]
+    assert "rin in 0 1k" in lines
+    assert lines.index(".param charge_ac=95") > lines.index(".param charge_ac=160")
+    assert lines[-1] == ".end"
+
+
+def test_assemble_stray_root_and_missing_include(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "ROOT", ROOT)
+    with pytest.raises(fit.FitError):
+        bench.assemble("tests/cases/model_deck_stray_root.sp", "/h", "/n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    (tmp_path / "tests/cases").mkdir(parents=True)
+    (tmp_path / "tests/cases/model_deck.sp").write_text((CASES / "model_deck.sp").read_text())
+    with pytest.raises(fit.FitError):
+        bench.assemble("tests/cases/model_deck.sp", "/h", "/n")
+
+
+@pytest.mark.parametrize("amplitude", [-9.0, 4.0])
+def test_recovery_recovered(amplitude):
+    values = -0.6 + amplitude * np.exp(-(TIME - 1.0) / 0.8)
+    level, found, tau = fit.fit_recovery(TIME, values, 1.0)
+    assert level == pytest.approx(-0.6, abs=0.01)
+    assert found == pytest.approx(amplitude, rel=0.01)
+    assert tau == pytest.approx(0.8, rel=0.01)
+
+
+def test_recovery_needs_points():
+    with pytest.raises(fit.FitError):
+        fit.fit_recovery(TIME, TIME, 9.99)
