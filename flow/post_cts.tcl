@@ -1,0 +1,9 @@
+# CONSTRAINTS AGAINST THE TREE
+set ::clock_tree_built 1
+source $::env(PCP_SDC_FILE)
+
+# REPAIR
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose
