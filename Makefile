@@ -12,6 +12,7 @@ all: rtl layout
 include rtl/rtl.mk
 include sizing/sizing.mk
 include layout/layout.mk
+include model/model.mk
 include flow/flow.mk
 
 # MAIN CHANNEL BENCH AT TYPICAL

@@ -26,5 +26,13 @@ meas tran at_start find v(hit) at=76n
 let window = (time gt 76n) * (time lt 80n)
 let detected = (at_start lt 0.9) * (vecmax(window * v(hit)) gt 0.9)
 print detected
+
+* delay from the hit's start to hit's first rise, 1000 ns where it never rises in the frame
+let rising = window * (v(hit) gt 0.9)
+let delay_ns = 1000
+if detected gt 0.5
+  let delay_ns = (vecmin(time + 1 - rising) - 76n) * 1e9
+end
+print delay_ns
 .endc
 .end

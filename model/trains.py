@@ -2,7 +2,7 @@
 
 Usage: python3 model/trains.py OUT [--frames N] [--noise-frames N] [--workers N]
 Fits each corner through the model bench (signoff sim), then runs the trains and writes
-OUT/trains.csv and an RST table to OUT/trains.rst.
+OUT/trains.csv and a summary, OUT/trains.txt.
 """
 
 import argparse
@@ -103,7 +103,7 @@ def main():
         writer.writeheader()
         writer.writerows(rows)
 
-    lines = [f"qmin error against the transistors: " + ", ".join(
+    lines = ["qmin error against the transistors: " + ", ".join(
         f"{corner} {fitted[corner][1]} %" for corner in CORNERS), ""]
     for row in rows:
         if row["hits"]:
