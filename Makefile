@@ -6,7 +6,7 @@ export PDK_ROOT
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check signoff pending crossings clean
+.PHONY: all install sim test check signoff pending crossings clean
 all: rtl layout
 
 include rtl/rtl.mk
@@ -15,8 +15,23 @@ include layout/layout.mk
 include model/model.mk
 include flow/flow.mk
 
+# INSTALL
+# What a fresh machine with the PDK and the EDA tools may still lack: Python packages, and Icarus
+# from Debian's packages.
+PYTHON_PACKAGES := numpy matplotlib pytest gdstk
+TOOLS := signoff ngspice yosys iverilog vvp openroad sta klayout magic netgen
+
+install:
+	@command -v iverilog >/dev/null || { apt-get update -q && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -q iverilog; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "install: $$tool is not installed" >&2; exit 1; }; \
+	done
+
 # MAIN CHANNEL BENCH AT TYPICAL
-sim: all
+sim: install
+	$(MAKE) --no-print-directory all
 	signoff sim signoff/channel.toml train --corner tt
 
 # OWN TESTS
@@ -39,7 +54,8 @@ crossings: all
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: all sizing test
+check: install
+	$(MAKE) --no-print-directory all sizing test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -118,8 +118,7 @@ def fit_front_end(folder):
 
     # injection, against the idle frame before it
     inject_time, inject_step = frame_shifted(csa, 40.0, 44.9)
-    injected = inject_step[-1]
-    inject_half = fit.crossing(inject_time, inject_step, injected / 2, 40.0)
+    injected_mv, _ = fit.fit_step(inject_time, inject_step, rise, 40.05, 43.0)
 
     return {
         "csa_gain_mv_per_ac": gain,
@@ -127,12 +126,11 @@ def fit_front_end(folder):
         "shaper_gain": shaper_gain,
         "shaper_tau_ns": shaper_tau,
         "reset_ns": reset_end - edge,
-        "reset_residue": after_reset / before_reset,
+        "reset_residue": after_reset / (gain * HIT_CHARGE_AC),
         "pedestal_ac": (idle - held) / gain,
         "release_kick_mv": kick,
         "release_tau_ns": release_tau,
-        "inject_ac": HIT_CHARGE_AC * injected / before_reset,
-        "inject_delay_ns": inject_half - 40.0 - math.log(2) * rise,
+        "inject_ac": injected_mv / gain,
     }, {"csa_misfit": csa_misfit, "shaper_misfit": shaper_misfit}
 
 

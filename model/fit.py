@@ -158,8 +158,30 @@ def fit_recovery(time, values, start):
     return float(level), float(amplitude), tau
 
 
+def fit_step(time, measured, rise, low, high):
+    """Size and time of a charge step that reaches measured through a lag of rise."""
+    def shape(start):
+        return lag(time, (time >= start).astype(float), rise)
+
+    def cost(start):
+        model = shape(start)
+        power = float(np.dot(model, model))
+        if power == 0.0:
+            return math.inf
+        return float(np.sum((measured - np.dot(measured, model) / power * model) ** 2))
+
+    start = golden(cost, low, high)
+    if start < low * 1.0001 or start > high * 0.9999:
+        raise FitError(f"step time {start:g} ran to the end of [{low:g}, {high:g}]")
+    model = shape(start)
+    return float(np.dot(measured, model) / np.dot(model, model)), start
+
+
 def fit_noise_band(frequency, density):
-    """Band edges of a noise density shaped as a CR-RC: low-pass rise tau, high-pass fall tau (ns)."""
+    """Band edges of a noise density shaped as a CR-RC, shorter time constant first (ns).
+
+    The shape is the same with the two swapped, up to its scale, so only the pair is found.
+    """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if len(frequency) < 10 or np.any(density <= 0) or np.any(frequency <= 0):
@@ -178,7 +200,7 @@ def fit_noise_band(frequency, density):
     for _ in range(40):
         rise = golden(lambda tau: misfit(tau, fall), rise / 1.2, rise * 1.2, 30)
         fall = golden(lambda tau: misfit(rise, tau), fall / 1.2, fall * 1.2, 30)
-    return rise, fall
+    return min(rise, fall), max(rise, fall)
 
 
 def first_crossing_of_lag(time, drive, tau, start):

@@ -18,17 +18,16 @@ module pcp_channel_model (
   real    csa_gain_mv_per_ac = 0.18;   // CSA output step per charge
   real    csa_rise_ns        = 0.9;    // closed-loop rise time constant
   real    reset_ns           = 0.45;   // reset pulse after each clock edge
-  real    reset_residue      = 0.01;   // share of the frame's charge left after the reset
+  real    reset_residue      = 0.01;   // share of the frame's charge left after the reset, of either sign
   real    pedestal_ac        = -5.0;   // charge left by the reset release
   real    release_kick_mv    = -10.0;  // CSA output dip as the switch opens, until the dummy takes the charge
   real    release_tau_ns     = 0.5;
-  real    inject_ac          = 160.0;
-  real    inject_delay_ns    = 0.65;   // injection edge after the clock edge
+  real    inject_ac          = 160.0;  // lands as the reset opens
   real    shaper_gain        = 0.8;    // CR coupling into the discriminator's input
   real    shaper_tau_ns      = 1.5;
   real    noise_rms_mv       = 0.6;    // shaper-output noise, band-limited by the two time constants
-  real    noise_rise_ns      = 0.3;
-  real    noise_fall_ns      = 1.5;
+  real    noise_rise_ns      = 0.3;    // the shorter of the two; the density is the same if they swap
+  real    noise_fall_ns      = 80.0;
   real    offset_mv          = 0.0;    // residual input offset after auto-zero
   real    vth_mv             = 4.2;
   real    disc_delay_ns      = 0.5;    // decision chain
@@ -51,7 +50,6 @@ module pcp_channel_model (
     read_parameter("release_kick_mv", release_kick_mv);
     read_parameter("release_tau_ns", release_tau_ns);
     read_parameter("inject_ac", inject_ac);
-    read_parameter("inject_delay_ns", inject_delay_ns);
     read_parameter("shaper_gain", shaper_gain);
     read_parameter("shaper_tau_ns", shaper_tau_ns);
     read_parameter("noise_rms_mv", noise_rms_mv);
@@ -66,8 +64,8 @@ module pcp_channel_model (
   end
 
   // FRAME PHASE
-  // The phase generator resets the CSA for reset_ns after every clock edge, and
-  // steps the injection capacitor inject_delay_ns after the edge when inj_en is set.
+  // The phase generator resets the CSA for reset_ns after every clock edge. The injection edge
+  // follows the reset's fall by 0.2 ns, well inside the CSA's rise, so it lands at the release.
   realtime edge_ns = -1.0e9;
 
   always @(posedge clk) edge_ns = $realtime;
@@ -86,6 +84,7 @@ module pcp_channel_model (
 
   // STATE
   real charge_ac;       // on the feedback capacitor
+  real held_ac;         // at the start of the reset
   real kick_mv;         // release dip not yet recovered
   real csa_mv;          // CSA output above its reset level
   real shaper_cap_mv;   // voltage across the CR's capacitor
@@ -101,14 +100,14 @@ module pcp_channel_model (
   real csa_factor, shaper_factor, disc_factor, drain_factor, kick_factor;
   real delivered_ac, delivered_before_ac;
   real noise_hold, noise_kick, noise_slow_factor, noise_band_rms;
-  logic was_reset, injected;
+  logic was_reset;
 
   initial begin
     #0;
     csa_factor        = 1.0 - $exp(-step_ns / csa_rise_ns);
     shaper_factor     = 1.0 - $exp(-step_ns / shaper_tau_ns);
     disc_factor       = 1.0 - $exp(-step_ns / disc_tau_ns);
-    drain_factor      = reset_residue ** (step_ns / reset_ns);
+    drain_factor      = $exp(-4.0 * step_ns / reset_ns);   // the switch settles the CSA in a quarter of the pulse
     kick_factor       = $exp(-step_ns / release_tau_ns);
     noise_band_rms    = noise_rms_mv * $sqrt((noise_rise_ns + noise_fall_ns) / noise_fall_ns);
     noise_hold        = $exp(-step_ns / noise_rise_ns);
@@ -116,6 +115,7 @@ module pcp_channel_model (
     noise_slow_factor = 1.0 - $exp(-step_ns / noise_fall_ns);
 
     charge_ac     = 0.0;
+    held_ac       = 0.0;
     kick_mv       = 0.0;
     delivered_before_ac = 0.0;
     csa_mv        = 0.0;
@@ -124,7 +124,6 @@ module pcp_channel_model (
     noise_slow_mv = 0.0;
     preamp_mv     = -vth_mv;
     was_reset     = 1'b1;
-    injected      = 1'b0;
 
     forever begin
       real since_edge_ns;
@@ -134,20 +133,17 @@ module pcp_channel_model (
 
       // CSA
       // The diode's charge collects on the feedback capacitor, and the closed reset switch drains it.
+      // What the release leaves follows the charge that the reset found, so it is set at release.
       in_reset  = csa_hold || since_edge_ns < reset_ns;
       delivered_ac = diode_charge_ac + diode_level_na * ($realtime - diode_since_ns);
       charge_ac = charge_ac + delivered_ac - delivered_before_ac;
       delivered_before_ac = delivered_ac;
+      if (in_reset && !was_reset) held_ac = charge_ac;
       if (in_reset) charge_ac = charge_ac * drain_factor;
       kick_mv = kick_mv * kick_factor;
       if (was_reset && !in_reset) begin
-        charge_ac = charge_ac + pedestal_ac;
+        charge_ac = reset_residue * held_ac + pedestal_ac + (inj_en ? inject_ac : 0.0);
         kick_mv   = release_kick_mv;
-      end
-      if (in_reset) injected = 1'b0;
-      if (inj_en && !injected && since_edge_ns >= inject_delay_ns) begin
-        charge_ac = charge_ac + inject_ac;
-        injected  = 1'b1;
       end
       was_reset = in_reset;
       csa_mv = csa_mv + csa_factor * (csa_gain_mv_per_ac * charge_ac - csa_mv);

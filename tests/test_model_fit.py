@@ -91,9 +91,9 @@ def crrc_density(frequency, rise, fall):
 @pytest.mark.parametrize("rise, fall", [(0.3, 1.5), (1.5, 0.3)])
 def test_noise_band_in_both_orders(rise, fall):
     frequency = np.logspace(6, 10, 81)
-    found_rise, found_fall = fit.fit_noise_band(frequency, crrc_density(frequency, rise, fall))
-    assert found_rise == pytest.approx(rise, rel=0.03)
-    assert found_fall == pytest.approx(fall, rel=0.03)
+    found_short, found_long = fit.fit_noise_band(frequency, crrc_density(frequency, rise, fall))
+    assert found_short == pytest.approx(0.3, rel=0.03)
+    assert found_long == pytest.approx(1.5, rel=0.03)
 
 
 def test_noise_band_needs_positive_points():
@@ -180,3 +180,17 @@ def test_recovery_recovered(amplitude):
 def test_recovery_needs_points():
     with pytest.raises(fit.FitError):
         fit.fit_recovery(TIME, TIME, 9.99)
+
+
+@pytest.mark.parametrize("size", [170.0, -40.0])
+def test_step_recovered(size):
+    measured = size * fit.lag(TIME, (TIME >= 2.3).astype(float), 1.1)
+    found, start = fit.fit_step(TIME, measured, 1.1, 0.5, 6.0)
+    assert found == pytest.approx(size, rel=0.01)
+    assert start == pytest.approx(2.3, abs=0.02)
+
+
+def test_step_at_the_range_end_fails():
+    measured = fit.lag(TIME, (TIME >= 8.0).astype(float), 1.1)
+    with pytest.raises(fit.FitError):
+        fit.fit_step(TIME, measured, 1.1, 0.5, 6.0)
