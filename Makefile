@@ -14,6 +14,7 @@ include sizing/sizing.mk
 include layout/layout.mk
 include model/model.mk
 include flow/flow.mk
+include doc/datasheet.mk
 
 # MAIN CHANNEL BENCH AT TYPICAL
 sim: all
