@@ -14,6 +14,7 @@ include sizing/sizing.mk
 include layout/layout.mk
 include model/model.mk
 include flow/flow.mk
+include doc/datasheet.mk
 
 # INSTALL
 # What a fresh machine with the PDK and the EDA tools may still lack: Python packages, and Icarus
