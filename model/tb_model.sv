@@ -54,8 +54,13 @@ module tb_model;
   endtask
 
   // POISSON TRAIN
-  // The hits of a frame follow a Poisson law whose mean gives the occupancy. Pulses that overlap,
-  // or run on into the next frame, add their currents as the diode's would.
+  // The hits of a frame follow a Poisson law whose mean gives the occupancy. Each hit is a pair of
+  // current changes on one time-ordered list, so pulses that overlap, or run on into the next
+  // frame, add their currents as the diode's would. Icarus gives forked processes in a loop the
+  // wrong arguments, so no pulse runs in a process of its own.
+  real change_at_ns[$];
+  real change_na[$];
+
   function automatic integer poisson(input real mean);
     real    limit = $exp(-mean), product = 1.0;
     integer count = -1;
@@ -66,28 +71,42 @@ module tb_model;
     return count;
   endfunction
 
-  task automatic pulse(input real start_ns);
-    #(start_ns) diode_na = diode_na + charge_ac / HIT_NS;
-    #(HIT_NS) diode_na = diode_na - charge_ac / HIT_NS;
+  function automatic void schedule(input real at_ns, input real current_na);
+    int index = 0;
+    while (index < change_at_ns.size() && change_at_ns[index] <= at_ns) index++;
+    change_at_ns.insert(index, at_ns);
+    change_na.insert(index, current_na);
+  endfunction
+
+  task automatic apply_changes_until(input real end_ns);
+    while (change_at_ns.size() > 0 && change_at_ns[0] < end_ns) begin
+      #(change_at_ns[0] - $realtime);
+      diode_na = diode_na + change_na[0];
+      void'(change_at_ns.pop_front());
+      void'(change_na.pop_front());
+    end
   endtask
 
   task automatic train();
-    real    mean;
+    real    mean, frame_ns, start_ns;
     integer hits = 0, hit_frames = 0, count;
     mean = -$ln(1.0 - occupancy);
     repeat (10) @(posedge clk);
     fires = 0;
     for (int frame = 0; frame < frames; frame++) begin
+      frame_ns = $realtime;
       count = (occupancy > 0.0) ? poisson(mean) : 0;
-      for (int k = 0; k < count; k++)
-        fork
-          automatic real start_ns = random_phase ? ($urandom(hit_seed) % 5000) * 1.0e-3 : phase_ns;
-          pulse(start_ns);
-        join_none
+      for (int k = 0; k < count; k++) begin
+        start_ns = frame_ns + (random_phase ? ($urandom(hit_seed) % 5000) * 1.0e-3 : phase_ns);
+        schedule(start_ns, charge_ac / HIT_NS);
+        schedule(start_ns + HIT_NS, -charge_ac / HIT_NS);
+      end
       hits += count;
       if (count > 0) hit_frames++;
+      apply_changes_until(frame_ns + FRAME_NS);
       @(posedge clk);
     end
+    apply_changes_until(frame_ns + 2 * FRAME_NS);
     repeat (2) @(posedge clk);
     $display("frames = %0d", frames);
     $display("hit_frames = %0d", hit_frames);
