@@ -23,7 +23,7 @@ CSA input steps the test voltage `vtest` once a frame, so a wafer tester can cou
 The channel runs on transistors. The discriminator core (storage capacitors, their switches and
 A1's input pair with its cascodes and loads) is drawn by `layout/pcp_disc_core.py` and every channel
 bench simulates its extracted netlist; the rest is schematic with wire-load estimates. The
-real-number model, the logic's self-checking bench and the controller's flow are not built.
+real-number model and the controller's flow are not built.
 
 ## Blocks
 
@@ -83,10 +83,16 @@ are listed in `signoff/pending`.
 | autozero_stability | at least 45 deg | 79.3 deg | ff_hot | extracted | met |
 | bias_startup | 0 to 10 us | 4.69 us | ss_cold, 100 us ramp | schematic | met |
 | model_qmin | within 15 % | | | | not built |
-| logic_bench | 0 failures | | | | not built |
+| logic_bench | 0 failures | 0 | Icarus | | met |
 | logic_reset | 0 outputs | 0 | Icarus | | met |
 | flow_route, flow_setup, flow_hold | | | | | not built |
 | frame_4ns (stretch) | 0 frames | 4 | tt | extracted | missed |
+
+The logic_bench figure is from `signoff sim signoff/channel.toml rtl_bench`, run after that commit.
+Its bench (`rtl/tb_ctrl.sv`) closes the controller, with the kit cells' Verilog models, around the
+real-number channel model for 8000 frames of random hits, test_en, az_req and rst_n pulses with fixed
+seeds. A reference written from the frame table predicts csa_hold, az_fb, az_ref, inj_en and the count
+for every frame, and the bench fails on any mismatch or on a case that the stimulus did not reach.
 
 The project's own rows keep cases of the design review (`doc/design_review.rst`).
 
@@ -103,7 +109,8 @@ The project's own rows keep cases of the design review (`doc/design_review.rst`)
 | frame_hygiene | within 0.5 mV | 15.9 mV | ss_cold | extracted | missed (11.7 mV at tt) |
 | pedestal_after_large | within 20 aC | +30.8 aC | tt | schematic | missed (+2.3 aC at ss_cold, +16.6 aC at ff_hot) |
 
-The planted faults are each caught: `ctrl_inj_en_reset` by logic_reset, `csa_dummy_removed` by
+The planted faults are each caught: `ctrl_inj_en_reset` by logic_reset, `ctrl_hit_gate_hold` by
+logic_bench (7620 failures in the copy that the faults check patches), `csa_dummy_removed` by
 train_count_tt and the layout fault `disc_core_route_under_cap` by autozero_from_cold (3.77 mV at
 ff_hot). `signoff run signoff/disc_core.toml` signs off the drawn core alone: zero DRC errors, LVS
 match, and the trip point after auto-zero of the extracted core with the rest of the discriminator
@@ -132,7 +139,7 @@ shortest bench at the crossings of the ranges (`doc/crossings.rst`); it is not p
 | `signoff` | the project's sign-off: it runs every bench of `signoff/channel.toml` at its corners and judges the rows |
 | ngspice 45 | every bench |
 | Yosys (with read_slang) | synthesis of the controller |
-| Icarus Verilog | the controller's reset test |
+| Icarus Verilog | the controller's reset test and self-checking bench |
 | Python 3 with NumPy, pytest | post-processing of the benches, netlist writer, tests |
 | gdstk | the drawing of the discriminator core |
 | KLayout (Python module) | the plot of the drawn core |
