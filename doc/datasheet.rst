@@ -187,7 +187,47 @@ flow.
 
 From the channel model (``doc/model.rst``, ``make trains``):
 
-MODEL_FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Minimum detected charge, lone hit at 1.0 ns
+     - 97.2 aC
+     - 142.2 aC
+     - 76.6 aC
+     - extracted (model bench's bisection)
+   * - The same, on the model
+     - 97.9 aC
+     - 141.8 aC
+     - 81.3 aC
+     - model
+   * - Counts per hit at 1 % occupancy, bench phase
+     - 0.993
+     - 0.990
+     - 0.983
+     - model
+   * - Counts per hit at 1 % occupancy, random phase
+     - 0.677
+     - 0.461
+     - 0.721
+     - model
+   * - Counts per hit at 10 % occupancy, bench phase
+     - 0.915
+     - 0.862
+     - 0.863
+     - model
+   * - Noise counts with no hits
+     - below 600 /s
+     - below 600 /s
+     - below 600 /s
+     - model, 0 counts in 5 ms
+
+These come from ``make trains`` at commit 565433d. A hit that starts late in a frame is drained by
+the next reset before it fires, which is why the random-phase efficiency is low.
 
 Curves
 ------

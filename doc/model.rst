@@ -84,7 +84,7 @@ noiseless), to 0.5 aC. It then finds it by bisection on the whole channel, with 
 core extracted, in ``benches/model_lone.sp`` from 40 to 160 aC to 2 aC, and prints
 ``qmin_error_pct``. The row ``model_qmin`` holds it within 15 % at typical.
 
-Model bench runs of ``make trains`` at commit 65bf4bb:
+Model bench runs of ``make trains`` at commit 565433d:
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,75 @@ on into the next one, and its charge after the clock edge is drained by the rese
 efficiency is counts over hits, and counts over frames with hits shows how much of the loss is
 pile-up. Every figure in this section comes from the model.
 
-TRAINS_RESULTS
+Counts per hit, 200,000 frames a case with hits and 1,000,000 frames without (``make trains``
+at commit 565433d, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Occupancy
+     - tt, bench phase
+     - tt, random phase
+     - ss_cold, bench phase
+     - ss_cold, random phase
+     - ff_hot, bench phase
+     - ff_hot, random phase
+   * - 1 %
+     - 0.993
+     - 0.677
+     - 0.990
+     - 0.461
+     - 0.983
+     - 0.721
+   * - 2 %
+     - 0.985
+     - 0.652
+     - 0.972
+     - 0.475
+     - 0.969
+     - 0.726
+   * - 5 %
+     - 0.960
+     - 0.652
+     - 0.927
+     - 0.457
+     - 0.925
+     - 0.713
+   * - 10 %
+     - 0.915
+     - 0.618
+     - 0.862
+     - 0.451
+     - 0.863
+     - 0.686
+   * - 20 %
+     - 0.813
+     - 0.564
+     - 0.736
+     - 0.408
+     - 0.746
+     - 0.619
+   * - 50 %
+     - 0.511
+     - 0.407
+     - 0.445
+     - 0.310
+     - 0.499
+     - 0.465
+
+With no hits, none of the 1,000,000 frames (5 ms) counted at any corner, so the noise count rate
+is below 600 per second at 95 % confidence. The threshold is 6.8 times the model's rms noise at tt
+and 6.5 times at ff_hot, and a Gaussian sample passes 6.5 times its rms with a probability of
+4e-11.
+
+Three losses show. A hit that starts late in a frame peaks after the next clock edge, where the
+reset drains what is left of its charge, so at random phases a third of the hits at tt, more than
+half at ss_cold and over a quarter at ff_hot are not counted even at 1 % occupancy. The second is
+the burst: a hit in the frame after another starts on the reset's undershoot and often misses,
+which takes the bench-phase efficiency at tt from 0.993 at 1 % to 0.915 at 10 %. The third is
+pile-up, two hits in one frame counted once. At 50 % occupancy and the bench's phase, counts per
+frame with hits are 0.708 at tt, 0.616 at ss_cold and 0.694 at ff_hot, against counts per hit of
+0.511, 0.445 and 0.499.
 
 Limits of the model
 -------------------
