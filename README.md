@@ -65,12 +65,13 @@ integrator would read it.
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit 71e28ab, at
+Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit da976f8, at
 the corner where the row is worst (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C; ff_hot: 1.89 V, 70 C).
 "Extracted" marks a bench that simulates the discriminator core as extracted from its drawing, with
 the other blocks as schematic; "schematic" marks a bench without the discriminator. The noise bench
-loads the schematic front end with the discriminator whose core is extracted. Rows that are missed
-are listed in `signoff/pending`.
+loads the schematic front end with the discriminator whose core is extracted. The model row
+compares the model with the channel whose core is extracted; the logic rows run the controller in
+Icarus and through the OpenROAD flow. Rows that are missed are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -90,17 +91,20 @@ are listed in `signoff/pending`.
 | cmfb_stability | at least 45 deg | 51.7 deg | tt | extracted | met |
 | autozero_stability | at least 45 deg | 79.3 deg | ff_hot | extracted | met |
 | bias_startup | 0 to 10 us | 4.69 us | ss_cold, 100 us ramp | schematic | met |
-| model_qmin | within 15 % | | | | not built |
-| logic_bench | 0 failures | 0 | Icarus | | met |
-| logic_reset | 0 outputs | 0 | Icarus | | met |
-| flow_route, flow_setup, flow_hold | | | | | not built |
+| model_qmin | within 15 % | +0.78 % (97.9 against 97.2 aC) | tt | model, extracted | met |
+| logic_bench | 0 failures | 0 in 8000 frames | Icarus | logic | met |
+| logic_reset | 0 outputs | 0 | Icarus | logic | met |
+| flow_route | 0 violations | 0 | routed | flow | met |
+| flow_setup | at least 0 ns | 2.038 ns | slow, 5 % derate | flow | met |
+| flow_hold | at least 0 ns | 0.212 ns | fast, 5 % derate | flow | met |
 | frame_4ns (stretch) | 0 frames | 4 | tt | extracted | missed |
 
-The logic_bench figure is from `signoff sim signoff/channel.toml rtl_bench`, run after that commit.
-Its bench (`rtl/tb_ctrl.sv`) closes the controller, with the kit cells' Verilog models, around the
-real-number channel model for 8000 frames of random hits, test_en, az_req and rst_n pulses with fixed
-seeds. A reference written from the frame table predicts csa_hold, az_fb, az_ref, inj_en and the count
-for every frame, and the bench fails on any mismatch or on a case that the stimulus did not reach.
+The logic bench (`rtl/tb_ctrl.sv`) closes the controller, with the kit cells' Verilog models,
+around the channel model for 8000 frames of random hits, test_en, az_req and rst_n pulses with
+fixed seeds. A reference written from the frame table predicts csa_hold, az_fb, az_ref, inj_en and
+the count for every frame, and the bench fails on any mismatch or on a case that the stimulus did
+not reach. The flow's slacks are the worst of its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
+-40 C) Liberty corners, both beyond the specification's range.
 
 The project's own rows keep cases of the design review (`doc/design_review.rst`).
 
@@ -117,9 +121,10 @@ The project's own rows keep cases of the design review (`doc/design_review.rst`)
 | frame_hygiene | within 0.5 mV | 15.9 mV | ss_cold | extracted | missed (11.7 mV at tt) |
 | pedestal_after_large | within 20 aC | +30.8 aC | tt | schematic | missed (+2.3 aC at ss_cold, +16.6 aC at ff_hot) |
 
-The planted faults are each caught: `ctrl_inj_en_reset` by logic_reset, `ctrl_hit_gate_hold` by
-logic_bench (7620 failures in the copy that the faults check patches), `csa_dummy_removed` by
-train_count_tt and the layout fault `disc_core_route_under_cap` by autozero_from_cold (3.77 mV at
+The planted faults are each caught in the same run: `ctrl_inj_en_reset` by logic_reset (1 unknown
+output), `ctrl_hit_gate_hold` by logic_bench (7620 failures), `csa_dummy_removed` by train_count_tt
+(23 counts), `inject_cap_doubled`, which also moves the model's injected charge, by inject_charge
+(293.6 aC), and the layout fault `disc_core_route_under_cap` by autozero_from_cold (3.77 mV at
 ff_hot). `signoff run signoff/disc_core.toml` signs off the drawn core alone: zero DRC errors, LVS
 match, and the trip point after auto-zero of the extracted core with the rest of the discriminator
 schematic (row core_offset) within 0.02 mV at every corner.
