@@ -232,6 +232,9 @@ the next reset before it fires, which is why the random-phase efficiency is low.
 Curves
 ------
 
+The plots come from ``make datasheet`` at commit 97505e4, which runs each bench named below into
+``build/datasheet``.
+
 .. image:: datasheet_hits.png
 
 Shaper output and ``hit`` for the lone hit and the three-hit burst at the three corners, on
@@ -246,7 +249,7 @@ more than the hit itself, and later hits of the burst start on the undershoot
 Delay from a lone hit's start to ``hit`` against its charge at tt: transistors with the extracted
 core (``benches/model_lone.sp``) and the channel model fitted at tt with its noise off. The
 transistors take 3.90 ns at 100 aC, 3.11 ns at 160 aC and 2.54 ns at 300 aC, and the model runs
-0.02 to 0.13 ns early. Below 97 aC the hit fires after the frame ends or not at all.
+0.02 to 0.09 ns early. Below 97 aC the hit fires after the frame ends or not at all.
 
 .. image:: datasheet_noise.png
 
