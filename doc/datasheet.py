@@ -331,7 +331,11 @@ def model_delays(work, parameters_path, charges):
 STYLE = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
 
 
-def save(figure, path):
+def save(figure, path, *axes_list, which="major"):
+    for axes in axes_list:
+        axes.tick_params(labelsize=7)
+        axes.grid(alpha=0.3, which=which)
+    figure.tight_layout(pad=0.4)
     figure.savefig(path, dpi=100)
     plt.close(figure)
 
@@ -364,11 +368,7 @@ def plot_hits(work, path):
     shaper_axes.legend(fontsize=6, loc="lower left", ncol=1, framealpha=0.8)
     shaper_axes.set_title("Lone hit and three-hit burst, transistors with extracted discriminator core\n"
                           "hits bench at tt, ss_cold, ff_hot", fontsize=8)
-    for axes in (shaper_axes, hit_axes):
-        axes.tick_params(labelsize=7)
-        axes.grid(alpha=0.3)
-    figure.tight_layout(pad=0.4)
-    save(figure, path)
+    save(figure, path, shaper_axes, hit_axes)
     return figures
 
 
@@ -400,10 +400,7 @@ def plot_delay(work, lone, path):
     axes.set_title("Lone-hit delay against charge at tt, hit 1 ns into the frame\n"
                    "transistors with extracted discriminator core, and the channel model", fontsize=8)
     axes.legend(fontsize=7, loc="upper right")
-    axes.tick_params(labelsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout(pad=0.4)
-    save(figure, path)
+    save(figure, path, axes)
     return {"model_first_detected_ac": first, "model": dict(model)}
 
 
@@ -424,10 +421,7 @@ def plot_noise(work, path):
     axes.set_title("Output noise density, schematic front end with the discriminator as load\n"
                    "noise bench at tt, ss_cold, ff_hot, reset open", fontsize=8)
     axes.legend(fontsize=7, loc="lower left")
-    axes.tick_params(labelsize=7)
-    axes.grid(alpha=0.3, which="both")
-    figure.tight_layout(pad=0.4)
-    save(figure, path)
+    save(figure, path, axes, which="both")
     return figures
 
 
@@ -450,10 +444,7 @@ def plot_offset(work, path):
     axes.set_ylabel("samples", fontsize=8)
     axes.set_title(f"Residual offset, transistors with extracted discriminator core, offset bench at tt\n"
                    f"{OFFSET_SAMPLES} mismatch samples: mean {mean:+.3f} mV, sigma {sigma:.3f} mV", fontsize=8)
-    axes.tick_params(labelsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout(pad=0.4)
-    save(figure, path)
+    save(figure, path, axes)
     return {"mean_mv": mean, "sigma_mv": sigma, "low_mv": min(offsets), "high_mv": max(offsets)}
 
 

@@ -237,8 +237,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except fit.FitError as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    fit.run(main, "model bench")

@@ -5,6 +5,7 @@ Times are in ns, voltages in mV and charges in aC, as in the model.
 
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -257,3 +258,14 @@ def bisect(detected, low, high, resolution):
     if not seen_low and detected(low):
         raise FitError(f"already detected at {low:g}")
     return (low + high) / 2
+
+
+# COMMAND LINE
+
+def run(main, label):
+    """Runs main, turning a FitError into one line on stderr and exit status 1."""
+    try:
+        main()
+    except FitError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)

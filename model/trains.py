@@ -30,12 +30,12 @@ def fitted_parameters(corner, out):
     params = folder / "spec" / "model" / corner / "model_params.txt"
     if not params.exists():
         raise fit.FitError(f"the model bench wrote no parameters at {corner}; see {out}/model_{corner}.log")
-    values = {}
-    for line in params.read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    qmin = re.findall(r"qmin_error_pct=(\S+?)[,\s]", result.stdout)
-    return values, (qmin[0] if qmin else "")
+    names = [line.partition(" = ")[0] for line in params.read_text().splitlines()]
+    if not names:
+        raise fit.FitError(f"{params} is empty")
+    values = fit.read_printed(params, names)
+    qmin = fit.read_printed(params.parent / "command.log", ["qmin_error_pct"])["qmin_error_pct"]
+    return values, f"{qmin:+.2f}"
 
 
 def train(binary, parameters, occupancy, random_phase, frames, seed):
@@ -118,8 +118,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except fit.FitError as error:
-        print(f"trains: {error}", file=sys.stderr)
-        sys.exit(1)
+    fit.run(main, "trains")
