@@ -99,7 +99,8 @@ Operating conditions
    * - Diode
      - 50 fF, hits of 89 nA for 1.8 ns (160 aC)
    * - Bias start-up
-     - within 4.7 us of a supply ramp of 100 us (``bias_startup``)
+     - within 4.7 us of a supply ramp of 100 us (``bias_startup`` in the CI run at da976f8,
+       schematic)
 
 The corners of every figure are tt (1.8 V, 27 C), ss_cold (slow devices, 1.71 V, 0 C, resistors and
 capacitors high) and ff_hot (fast devices, 1.89 V, 70 C, resistors and capacitors low).
@@ -115,13 +116,16 @@ Times are from the rising edge of ``clk``.
    * - Event
      - Time
    * - CSA reset pulse
-     - 0 to 0.60 ns at tt, to 0.43 ns at ff_hot and to 0.88 ns at ss_cold (model bench fits)
+     - ends 0.63 ns after the edge at tt, 0.46 ns at ff_hot and 0.92 ns at ss_cold (``phase``
+       bench at commit 7b99c6b, schematic, CSA as the load)
    * - Injection edge
-     - 0.2 ns after the reset's fall, in test mode
+     - 0.16 ns after the reset's fall at tt, 0.11 ns at ff_hot and 0.25 ns at ss_cold, in test
+       mode (the same runs)
    * - Hit start, as the benches place it
      - 1.0 ns
    * - ``hit`` rises
-     - 3.1 ns after a lone hit's start at tt, 2.6 ns at ff_hot and 3.8 ns at ss_cold (``hits``)
+     - 3.1 ns after a lone hit's start at tt, 2.6 ns at ff_hot and 3.8 ns at ss_cold (``hits`` in
+       the CI run at da976f8, extracted)
 
 After ``rst_n`` rises, and on each ``az_req`` seen while counting, the controller runs the
 auto-zero sequence. Counting stops a frame before any switch moves, and the CSA is held in reset
@@ -168,7 +172,7 @@ sequence, 0.39 % of the nominal refresh period of 10.24 us.
      - 0
 
 In test mode (``test_en`` high while counting) the phase generator steps the injection capacitor's
-far plate down by ``vtest`` once in every frame, 0.2 ns after the reset's fall, and the next reset
+far plate down by ``vtest`` once in every frame, shortly after the reset's fall, and the next reset
 returns it. The counter then counts one injection a frame. ``test_en`` is taken at a clock edge, so
 the first injection comes in the frame after it rises.
 
@@ -185,7 +189,7 @@ flow.
 
 .. include:: datasheet_table.rst
 
-From the channel model (``doc/model.rst``, ``make trains``):
+From the channel model (the note "Channel model", ``make trains``):
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +246,7 @@ transistors with the extracted discriminator core (``signoff sim signoff/channel
 --corner C``, run by ``make datasheet``). The lone hit peaks at 8.45 mV at tt, 7.99 mV at ss_cold
 and 8.57 mV at ff_hot. The reset at every frame edge moves the shaper output by -18 to +12 mV,
 more than the hit itself, and later hits of the burst start on the undershoot
-(``doc/frame_hygiene.rst``).
+(the note "Frame hygiene").
 
 .. image:: datasheet_delay.png
 

@@ -37,9 +37,12 @@ the step. Units are ns, mV and aC.
 Parameters
 ----------
 
-Each parameter is read from a plusarg of its own name, as the model bench prints it. The model
-bench (``python3 model/bench.py``, a ``command`` bench of ``signoff/channel.toml``) fits them to
-block simulations at the row's corner, through the corner's header and netlists:
+Each parameter is read from a plusarg of its own name, as the model bench prints it. Icarus takes
+the first of two plusargs of one name, so each must be given once. The model bench
+(``python3 model/bench.py``, a ``command`` bench of ``signoff/channel.toml``) fits them to block
+simulations at the row's corner, through the corner's header and netlists. Every deck simulates
+the schematic front end and phase generator with the discriminator core as extracted from its
+drawing:
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +87,8 @@ noiseless), to 0.5 aC. It then finds it by bisection on the whole channel, with 
 core extracted, in ``benches/model_lone.sp`` from 40 to 160 aC to 2 aC, and prints
 ``qmin_error_pct``. The row ``model_qmin`` holds it within 15 % at typical.
 
-Model bench runs of ``make trains`` at commit 565433d:
+Model bench runs of ``make trains`` at commit 565433d, the transistors' figure on the channel
+with its discriminator core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +111,12 @@ Model bench runs of ``make trains`` at commit 565433d:
      - +6.2 %
 
 The first cut of the model had no release dip. It applied the reset's pedestal as a charge, which
-left the shaper output near -0.5 mV when a hit peaks, where the transistors show +0.4 mV as the
-CSA recovers from the dip. Its minimum detected charge was 115.8 aC against 97.2 aC at tt
-(+19.2 %). With the dip and its recovery fitted, the model's shaper output tracks the
-transistors' within a few tenths of a millivolt, and the model's discriminator, run on the
-transistors' own shaper waveform at 98 aC, fires 20 ps after the transistors do.
+left the shaper output near -0.5 mV when a hit peaks, where the front-end deck shows +0.4 mV as
+the CSA recovers from the dip. Its minimum detected charge was 115.8 aC against 97.2 aC at tt
+(+19.2 %, model bench at tt on the uncommitted first cut). The model's discriminator, run in
+Python on the transistors' own shaper waveform at 98.1 aC (the bench's lone-hit deck rerun with
+the shaper output saved, not kept), fired 20 ps after the transistors did, so the front end was
+at fault. The failure note "Model without the reset's release dip" has the rest.
 
 Parameters at the three corners, from the same runs:
 
@@ -183,7 +188,7 @@ Parameters at the three corners, from the same runs:
      - 1.02
      - 0.69
 
-The residue is the CSA's reset residue that ``doc/frame_hygiene.rst`` describes. A sixth of a
+The residue is the CSA's reset residue that the note "Frame hygiene" describes. A sixth of a
 hit's charge is left after the reset at typical, and its sign turns at the slow and fast corners.
 The injected charge spreads from 113 to 205 aC over the corners, where the charge bench's
 ``inject_charge`` row holds it at typical only.
@@ -272,10 +277,11 @@ frame with hits are 0.708 at tt, 0.616 at ss_cold and 0.694 at ff_hot, against c
 Limits of the model
 -------------------
 
-- The reset's own kick while the switch is closed (the CSA output rises about 9 mV at tt) is not
-  modelled. It is over before a hit at the bench's phase starts, but a hit that starts inside the
+- The reset's own kick while the switch is closed (the CSA output rises about 9 mV at tt in the
+  front-end deck of the model bench) is not modelled. It is over before a hit at the bench's phase starts, but a hit that starts inside the
   reset sees the model's drain alone.
-- The discriminator is one pole with a fixed delay. It follows the step delays within 25 ps at tt,
+- The discriminator is one pole with a fixed delay. It follows the five step delays of
+  ``benches/model_disc.sp`` within 25 ps at tt (model bench at tt),
   and it does not model the pre-amplifier's limiting after a large overdrive.
 - The noise is stationary. The reset's effect on the noise, which ``.noise`` cannot show either,
   is not in it.

@@ -65,7 +65,7 @@ module pcp_channel_model (
 
   // FRAME PHASE
   // The phase generator resets the CSA for reset_ns after every clock edge. The injection edge
-  // follows the reset's fall by 0.2 ns, well inside the CSA's rise, so it lands at the release.
+  // follows the reset's fall by 0.1 to 0.25 ns, well inside the CSA's rise, so it lands at the release.
   realtime edge_ns = -1.0e9;
 
   always @(posedge clk) edge_ns = $realtime;
