@@ -110,9 +110,8 @@ def fit_front_end(folder):
         raise fit.FitError("the hit does not raise the CSA output")
 
     # release kick: the CSA output dips as the switch opens and recovers as the dummy takes the charge
-    after_release = (time >= reset_end) & (time <= 59.9)
-    dip = time[after_release][np.argmin(csa[after_release])]
     span = (time >= reset_end) & (time <= 59.9)
+    dip = time[span][np.argmax(np.abs(csa[span] - idle))]
     _, kick, release_tau = fit.fit_recovery(time[span], csa[span], dip)
     kick = kick * math.exp((dip - reset_end) / release_tau)
 

@@ -194,3 +194,62 @@ def test_step_at_the_range_end_fails():
     measured = fit.lag(TIME, (TIME >= 8.0).astype(float), 1.1)
     with pytest.raises(fit.FitError):
         fit.fit_step(TIME, measured, 1.1, 0.5, 6.0)
+
+
+# FRONT END
+
+def write_front_end(folder, gain=0.145, rise=1.1, coupling=0.76, shaper_tau=2.1, residue=0.15,
+                    kick=-10.0, kick_tau=0.8, held=5.0, injected_ac=158.0):
+    """A front-end run as the deck writes it, built from known parameters (mV, ns)."""
+    time = np.arange(0.0, 75.0, 0.01)
+    base = 720.0
+    csa = np.full_like(time, base)
+    reset = np.zeros_like(time)
+    charge = fit.pulse_charge(time, 61.0, 1.8, 89.0)
+    hit = gain * fit.lag(time, charge, rise)
+    for edge in np.arange(0.0, 75.0, 5.0):
+        frame = (time >= edge) & (time < edge + 5.0)
+        release = edge + 0.6
+        reset[frame] = np.clip((release + 0.05 - time[frame]) / 0.1, 0.0, 1.0) * 1.8
+        closed = frame & (time < release)
+        opened = frame & (time >= release)
+        csa[closed] = base + held
+        csa[opened] = base + kick * np.exp(-(time[opened] - release) / kick_tau)
+        if edge == 40.0:
+            csa[opened] += gain * injected_ac * (1 - np.exp(-np.clip(time[opened] - 40.7, 0, None) / rise))
+        if edge == 60.0:
+            csa[opened] += hit[opened]
+        if edge == 65.0:
+            csa[opened] += residue * gain * 160.2
+    shaper = coupling * fit.highpass(time, csa - base, shaper_tau)
+    columns = []
+    for values in (csa * 1e-3, shaper * 1e-3, reset, np.full_like(time, 1.8)):
+        columns += [time * 1e-9, values]
+    np.savetxt(folder / "frontend.txt", np.array(columns).T)
+
+
+def test_front_end_recovered(tmp_path):
+    write_front_end(tmp_path)
+    found, _ = bench.fit_front_end(tmp_path)
+    assert found["csa_gain_mv_per_ac"] == pytest.approx(0.145, rel=0.02)
+    assert found["csa_rise_ns"] == pytest.approx(1.1, rel=0.03)
+    assert found["shaper_gain"] == pytest.approx(0.76, rel=0.03)
+    assert found["shaper_tau_ns"] == pytest.approx(2.1, rel=0.03)
+    assert found["reset_ns"] == pytest.approx(0.6, abs=0.02)
+    assert found["reset_residue"] == pytest.approx(0.15, rel=0.05)
+    assert found["release_kick_mv"] == pytest.approx(-10.0, rel=0.05)
+    assert found["release_tau_ns"] == pytest.approx(0.8, rel=0.03)
+    assert found["inject_ac"] == pytest.approx(158.0, rel=0.03)
+    assert found["pedestal_ac"] == pytest.approx((-10.0 * math.exp(-4.3 / 0.8) - 5.0) / 0.145, rel=0.05)
+
+
+def test_front_end_residue_of_the_other_sign(tmp_path):
+    write_front_end(tmp_path, residue=-0.24, kick=6.0)
+    found, _ = bench.fit_front_end(tmp_path)
+    assert found["reset_residue"] == pytest.approx(-0.24, rel=0.05)
+    assert found["release_kick_mv"] == pytest.approx(6.0, rel=0.05)
+
+
+def test_front_end_missing_file(tmp_path):
+    with pytest.raises(fit.FitError):
+        bench.fit_front_end(tmp_path)
