@@ -65,7 +65,7 @@ integrator would read it.
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit da976f8, at
+Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit c590db3, at
 the corner where the row is worst (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C; ff_hot: 1.89 V, 70 C).
 "Extracted" marks a bench that simulates the discriminator core as extracted from its drawing, with
 the other blocks as schematic; "schematic" marks a bench without the discriminator. The noise bench
