@@ -6,9 +6,9 @@
 xbias vbp vbn vb vdda vssa azf azf_b pcp_bias
 xcsa in csa_out rst rst_b vbp vbn vdda vssa pcp_csa
 xinject in vtest inj inj_b vssa pcp_inject
-xshaper csa_out shaper_out vssa pcp_shaper
+xshaper csa_out shaper_out clamp clamp_b vssa pcp_shaper
 xdisc shaper_out vth azf azf_b azr azr_b vb vbp vbn vdda vssa hit pcp_disc
-xphase clk csa_hold inj_en az_fb az_ref rst rst_b inj inj_b azf azf_b azr azr_b vbp vbn vdda vssa pcp_phase
+xphase clk csa_hold inj_en az_fb az_ref rst rst_b clamp clamp_b inj inj_b azf azf_b azr azr_b vbp vbn vdda vssa pcp_phase
 
 * CONTROLLER
 xctrl clk rst_n test_en az_req hit csa_hold az_fb az_ref inj_en
@@ -22,6 +22,8 @@ cw_csa_out csa_out vssa 2f
 cw_shaper_out shaper_out vssa 2f
 cw_rst rst vssa 2f
 cw_rst_b rst_b vssa 2f
+cw_clamp clamp vssa 2f
+cw_clamp_b clamp_b vssa 2f
 cw_inj inj vssa 1f
 cw_inj_b inj_b vssa 1f
 cw_azf azf vssa 4f

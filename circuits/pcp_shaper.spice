@@ -1,6 +1,12 @@
-.subckt pcp_shaper in out vssa
+.subckt pcp_shaper in out clamp clamp_b vssa
 
-xcs out in sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27 $ 110 fF, with the CSA it sets tau_a near 1.5 ns
-xrs out vssa vssa sky130_fd_pr__res_high_po w=0.35 l=14.5 $ 14 kohm, tau_s near 1.5 ns; returns to vssa, where the threshold is stored
+xcs out in sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27 $ 110 fF; with the node's 75 fF and 14 kohm, tau_s near 2.6 ns
+xrs out vssa vssa sky130_fd_pr__res_high_po w=0.35 l=14.5 $ 14 kohm, returns to vssa, where the threshold is stored
+
+* CLAMP
+* Held with the CSA's reset, so the capacitor follows the CSA's return and the CR keeps nothing of the
+* last frame.
+xcl out clamp vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ placeholder size
+xcd out clamp_b out vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ placeholder size
 
 .ends pcp_shaper
