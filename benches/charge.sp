@@ -1,17 +1,25 @@
 injected charge and reset pedestal of the charge amplifier
 .include $ROOT/benches/common.inc
 .include $ROOT/benches/block.inc
+.include $ROOT/circuits/pcp_disc.spice
 
 * FRONT END
-xphase clk csa_hold inj_en 0 0 rst rst_b inj inj_b azf azf_b azr azr_b vbp vbn vdda 0 pcp_phase
+xphase clk csa_hold inj_en 0 0 rst rst_b clamp clamp_b inj inj_b azf azf_b azr azr_b vbp vbn vdda 0 pcp_phase
 xcsa in out rst rst_b vbp vbn vdda 0 pcp_csa
 xinject in vtest inj inj_b 0 pcp_inject
-xshaper out shaper_out 0 pcp_shaper
+xshaper out shaper_out clamp clamp_b 0 pcp_shaper
 cdiode in 0 50f
-* discriminator input: 1 pF IOS capacitor into the pre-amplifier's gate and switch junctions
-cdisc shaper_out 0 25f
 vvtest vtest_source 0 {vtest}
 rvtest vtest_source vtest 50
+
+* DISCRIMINATOR AS THE SHAPER'S LOAD
+xdisc shaper_out vth az_fb az_fb_b az_ref az_ref_b vb vbp vbn vdda 0 hit pcp_disc
+vazfb az_fb 0 0
+vazfbb az_fb_b 0 {vdd}
+vazref az_ref 0 0
+vazrefb az_ref_b 0 {vdd}
+vthreshold vth 0 {vth}
+chit hit 0 5f
 
 * FRAMES
 * CSA held in reset until 12 ns as after power-up. Injection in frame 10 and a reference charge in
@@ -25,7 +33,7 @@ rhold hold_source csa_hold 1k
 vinj_en inj_en_source 0 pwl(0 0 50.3n 0 50.4n {vdd} 55.3n {vdd} 55.4n 0)
 rinj_en inj_en_source inj_en 1k
 ireference in 0 pulse(0 1.602u 75.81n 20p 20p 80p 1)
-ilarge in 0 pulse(0 111.2n 86n 50p 50p 1.75n 1)
+ilarge in 0 pulse(0 111.2n {85n + hit_phase} 50p 50p 1.75n 1)
 
 .tran 20p 96n
 .save v(out) v(rst)

@@ -1,6 +1,9 @@
 * frame
 .param period=5n
 
+* hit start after the clock edge, once the reset and the clamp have opened
+.param hit_phase=1.4n
+
 * threshold above the baseline, referred to vssa
 .param vth=4.2m
 

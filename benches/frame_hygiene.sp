@@ -29,10 +29,10 @@ vvtest vtest_source 0 {vtest}
 rvtest vtest_source vtest 50
 
 * FRONT END
-xphase clk csa_hold inj_en az_fb az_ref rst rst_b inj inj_b azf azf_b azr azr_b vbp vbn vdda 0 pcp_phase
+xphase clk csa_hold inj_en az_fb az_ref rst rst_b clamp clamp_b inj inj_b azf azf_b azr azr_b vbp vbn vdda 0 pcp_phase
 xcsa in csa_out rst rst_b vbp vbn vdda 0 pcp_csa
 xinject in vtest inj inj_b 0 pcp_inject
-xshaper csa_out shaper_out 0 pcp_shaper
+xshaper csa_out shaper_out clamp clamp_b 0 pcp_shaper
 xdisc shaper_out vth azf azf_b azr azr_b vb vbp vbn vdda 0 hit pcp_disc
 cdiode in 0 50f
 chit hit 0 5f
@@ -44,6 +44,8 @@ cw_csa_out csa_out 0 2f
 cw_shaper_out shaper_out 0 2f
 cw_rst rst 0 2f
 cw_rst_b rst_b 0 2f
+cw_clamp clamp 0 2f
+cw_clamp_b clamp_b 0 2f
 cw_inj inj 0 1f
 cw_inj_b inj_b 0 1f
 cw_azf azf 0 4f
@@ -53,14 +55,14 @@ cw_azr_b azr_b 0 4f
 cw_vb vb 0 4f
 
 * HITS
-* 160.2 aC at 71 ns and 200 aC at 101 ns, 1.0 ns after their edges
-ihit in 0 pulse(0 89n 71n 50p 50p 1.75n 1)
-ihit_large in 0 pulse(0 111.2n 101n 50p 50p 1.75n 1)
+* 160.2 aC in frame 14 and 200 aC in frame 20, at the hit phase
+ihit in 0 pulse(0 89n {70n + hit_phase} 50p 50p 1.75n 1)
+ihit_large in 0 pulse(0 111.2n {100n + hit_phase} 50p 50p 1.75n 1)
 
 .tran 10p 110n
-.save v(shaper_out)
+.save v(shaper_out) v(csa_out) v(in) v(rst)
 .control
 run
-wrdata wave.txt v(shaper_out)
+wrdata wave.txt v(shaper_out) v(csa_out) v(in) v(rst)
 .endc
 .end

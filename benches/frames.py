@@ -1,5 +1,7 @@
 
 import math
+import os
+import re
 import sys
 
 import numpy as np
@@ -25,6 +27,30 @@ def read_wrdata(path, names):
             raise WaveformError(f"{path}: column {name} is not a finite waveform in time order")
         waves[name] = (time, value)
     return waves
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+COMMON = os.path.join(os.path.dirname(os.path.abspath(__file__)), "common.inc")
+
+
+def read_param(path, name):
+    """Value of `.param name=value` in a deck, with SPICE's scale suffixes."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    found = re.findall(rf"^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise WaveformError(f"{path}: expected one .param {name}, found {len(found)}")
+    match = re.fullmatch(r"([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)([fpnum]?)", found[0], re.IGNORECASE)
+    if not match:
+        raise WaveformError(f"{path}: .param {name}={found[0]} is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2).lower(), 1.0)
+
+
+def hit_phase(path=COMMON):
+    """Hit start after the clock edge, shared by every bench."""
+    return read_param(path, "hit_phase")
 
 
 def rising_crossings(time, value, level):

@@ -1,10 +1,9 @@
 import os
 import sys
 
-from frames import WaveformError, fail, frame_report, read_wrdata, say, worst_delay
+from frames import WaveformError, fail, frame_report, hit_phase, read_wrdata, say, worst_delay
 
 PERIOD = 5e-9
-HIT_OFFSET = 1e-9
 LONE = [15]
 BURST = [18, 19, 20]
 IDLE = [13, 14, 16, 17, 21, 22]
@@ -15,7 +14,7 @@ def main(folder, vdd, offset=0):
     """offset: frames between time 0 and the pattern's frame 0, for a pattern run after a start-up."""
     waves = read_wrdata(os.path.join(folder, "hits.txt"), ["hit", "shaper_out"])
     time, level = waves["hit"]
-    fires, delays, idle = frame_report((time - offset * PERIOD, level), vdd / 2, PERIOD, HIT_OFFSET, LONE + BURST,
+    fires, delays, idle = frame_report((time - offset * PERIOD, level), vdd / 2, PERIOD, hit_phase(), LONE + BURST,
                                        IDLE, PERIOD)
     say("single_fires", fires[LONE[0]])
     say("burst_wrong_frames", sum(1 for frame in BURST if fires[frame] != 1))

@@ -16,10 +16,10 @@ raz az_req_source az_req 50
 
 * HITS
 * frames 13 and 14 idle, lone hit in 15, gap, burst in 18 to 20, idle 21 and 22
-ihit15 in 0 pulse(0 89n 61n 50p 50p 1.75n 1)
-ihit18 in 0 pulse(0 89n 73n 50p 50p 1.75n 1)
-ihit19 in 0 pulse(0 89n 77n 50p 50p 1.75n 1)
-ihit20 in 0 pulse(0 89n 81n 50p 50p 1.75n 1)
+ihit15 in 0 pulse(0 89n {60n + hit_phase} 50p 50p 1.75n 1)
+ihit18 in 0 pulse(0 89n {72n + hit_phase} 50p 50p 1.75n 1)
+ihit19 in 0 pulse(0 89n {76n + hit_phase} 50p 50p 1.75n 1)
+ihit20 in 0 pulse(0 89n {80n + hit_phase} 50p 50p 1.75n 1)
 
 .tran 50p 92n
 .save v(hit)

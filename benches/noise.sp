@@ -10,7 +10,7 @@ xbias vbp vbn vb vdda 0 vdda 0 pcp_bias
 * 40 kHz, far under the 1 MHz start of the integral.
 xcsa in out rst rst_b vbp vbn vdda 0 pcp_csa
 xinject in vtest inj inj_b 0 pcp_inject
-xshaper out shaper_out 0 pcp_shaper
+xshaper out shaper_out 0 vdda 0 pcp_shaper
 cdiode in 0 50f
 * one 160 aC hit for the transient that scales the noise to charge
 ihit in 0 pulse(0 89n 1n 50p 50p 1.75n 1)

@@ -13,7 +13,7 @@ raz az_req_source az_req 50
 
 * HITS
 * one hit in every frame from the first counting frame (65 ns) on
-ihit in 0 pulse(0 89n 66n 50p 50p 1.75n 5n)
+ihit in 0 pulse(0 89n {65n + hit_phase} 50p 50p 1.75n 5n)
 
 * Power is averaged over 20 whole counting frames, well after auto-zero.
 * Block currents are the channel currents of every device with a terminal on vdda (a pfet's id is

@@ -8,7 +8,8 @@ import pytest
 HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
-from frames import WaveformError, delay_after, frame_report, read_wrdata, rising_crossings, worst_delay  # noqa: E402
+from frames import (WaveformError, delay_after, frame_report, hit_phase, read_param, read_wrdata,  # noqa: E402
+                    rising_crossings, worst_delay)
 
 CASES = os.path.join(HERE, "cases")
 
@@ -141,3 +142,24 @@ def test_hits_script_fails_on_a_garbled_offset(tmp_path):
     shifted_case(tmp_path, 500)
     result = run_hits(str(tmp_path), "five hundred")
     assert result.returncode != 0
+
+
+# SHARED PARAMETERS
+def test_hit_phase_is_read_with_its_scale():
+    path = os.path.join(CASES, "param_deck.inc")
+    assert read_param(path, "hit_phase") == pytest.approx(1.35e-9)
+    assert read_param(path, "period") == pytest.approx(4e-9)
+    assert read_param(path, "vth") == pytest.approx(4.2e-3)
+
+
+def test_project_hit_phase_lies_inside_the_frame():
+    assert 0.5e-9 < hit_phase() < 3e-9
+
+
+def test_missing_twice_given_or_garbled_param_fails():
+    path = os.path.join(CASES, "param_deck.inc")
+    for name in ("absent", "twice", "garbled"):
+        with pytest.raises(WaveformError):
+            read_param(path, name)
+    with pytest.raises(WaveformError):
+        read_param(os.path.join(CASES, "no_such_deck.inc"), "hit_phase")
