@@ -93,3 +93,191 @@ Each attempt was judged by ``frame_hygiene`` at the three corners, then by ``hit
 
 None of the three was kept. The clamp, its phase and the output dummy are not in the product, and
 the review of an architecture change was not started for them.
+
+Choosing the frame
+------------------
+
+The frame we now design for closes the CSA's reset switch and a clamp of the shaper output to vssa
+together at the clock edge. The clamp holds the shaper output at rest while the CSA returns, so the
+CR's capacitor follows the CSA output and keeps nothing of the last frame. In reset the CSA settles
+as a diode-connected stage with a loaded time constant tau_r of about 0.175 ns at tt and 0.195 ns
+at ss_cold, and after a turn-on of about 0.1 ns the reset leaves exp(-(length - 0.1 ns) / tau_r) of
+the charge it found. The switch opens at the end of the reset length, the clamp 0.08 ns later, and
+the hit may start only after that. A later hit leaves the discriminator less of the frame, and a
+hit whose charge is still arriving at the next edge loses part of its peak.
+
+The discriminator must fire within 4 ns of the hit's start and at least 0.2 ns before the next
+clock edge, since a fire after the edge is counted in the next frame.
+
+How the sweep was made
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sweep runs the channel model with its shaper clamp (note "Channel model", sections
+"Equations" and "Hit frames") through ``python3 model/frame_sweep.py``. Its parameters are the
+model bench's fits at tt and ss_cold (``signoff sim signoff/channel.toml model --corner C`` on main
+at 34ddcd8), made on the schematic front end and phase generator with the discriminator core as
+extracted from its drawing. The new dummies are assumed to remove the release dip and the
+pedestal, so both are zero, and the noise is off. Each choice sets:
+
+- the hit phase, 1.2 to 1.8 ns after the clock edge in steps of 0.1 ns,
+- the reset length, 0.8 to 1.3 ns, with the residue above at each corner, the CSA settling with
+  tau_r in reset and the clamp held to 0.08 ns after it, the same at both corners,
+- the CSA rise, 0.8, 1.0 and 1.25 times the corner's fit (1.14 ns at tt),
+- the shaper's tau at tt, 1.5, 2.0, 2.6 and 3.2 ns, scaled at ss_cold by the ratio of the two
+  corners' fits (2.84 against 2.15 ns).
+
+A choice whose clamp opens after the hit's start is infeasible. For every other choice the lone
+hit's peak at tt inside its frame sets the threshold at half of it, and the same threshold is used
+at ss_cold. At each corner the testbench runs a lone hit after ten idle frames and a burst of three
+hits in consecutive frames. The ss_cold figures are those of the third burst hit, and the
+discriminator delay left is 4.8 ns less the hit phase and the time from the hit's start to the
+shaper's threshold crossing.
+
+The noise at tt is the fitted 0.614 mV. Its white 80 % is scaled by the integral of ``|H|^2``
+for ``H = s tau_s / ((1 + s tau_a)(1 + s tau_s))``, which is proportional to
+tau_s / (tau_a (tau_a + tau_s)), against the fitted taus, and its 1/f and kT/C shares of 10 % each
+are held. The noise at ff_hot is taken as 1.059 times that at tt, the ratio of the last CI
+run's threshold over noise at the two corners. Every figure in this section is from the model.
+
+Best rows
+~~~~~~~~~
+
+The six best of the twelve pairs of CSA rise and shaper tau, each in its best row with at least
+1.2 ns of discriminator delay left at ss_cold, by threshold over noise at ff_hot, from the
+generated table "Frame sweep". All six have a hit phase of 1.2 ns and a reset of 0.8 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CSA rise, tt
+     - Shaper tau, tt
+     - Lone peak, tt
+     - Threshold
+     - Third hit overdrive, ss_cold
+     - Third hit crossing, ss_cold
+     - Third hit fire, ss_cold
+     - Lone hit fire, ss_cold
+     - Delay left, ss_cold
+     - Threshold over noise, tt
+     - Threshold over noise, ff_hot
+   * - 1.42 ns
+     - 3.2 ns
+     - 8.93 mV
+     - 4.46 mV
+     - 3.67 mV
+     - 1.60 ns
+     - 3.86 ns
+     - 4.06 ns
+     - 2.00 ns
+     - 7.76
+     - 7.33
+   * - 1.14 ns
+     - 3.2 ns
+     - 9.58 mV
+     - 4.79 mV
+     - 3.89 mV
+     - 1.52 ns
+     - 3.73 ns
+     - 3.94 ns
+     - 2.08 ns
+     - 7.43
+     - 7.02
+   * - 1.42 ns
+     - 2.6 ns
+     - 8.18 mV
+     - 4.09 mV
+     - 3.43 mV
+     - 1.54 ns
+     - 3.78 ns
+     - 3.99 ns
+     - 2.06 ns
+     - 7.30
+     - 6.90
+   * - 0.91 ns
+     - 3.2 ns
+     - 10.20 mV
+     - 5.10 mV
+     - 4.08 mV
+     - 1.45 ns
+     - 3.62 ns
+     - 3.84 ns
+     - 2.15 ns
+     - 7.05
+     - 6.65
+   * - 1.14 ns
+     - 2.6 ns
+     - 8.84 mV
+     - 4.42 mV
+     - 3.65 mV
+     - 1.47 ns
+     - 3.67 ns
+     - 3.88 ns
+     - 2.13 ns
+     - 7.02
+     - 6.63
+   * - 1.42 ns
+     - 2.0 ns
+     - 7.25 mV
+     - 3.62 mV
+     - 3.12 mV
+     - 1.46 ns
+     - 3.69 ns
+     - 3.91 ns
+     - 2.14 ns
+     - 6.72
+     - 6.34
+
+The table shows three trades:
+
+- Hit phase against peak. From 1.2 to 1.8 ns the lone peak does not fall, because the shaper
+  output peaks 2.3 to 3.1 ns after the hit's start and so stays inside the frame. Each 0.1 ns of
+  phase takes 0.1 ns from the discriminator instead, and the earliest phase that the clamp allows
+  is the best.
+- Reset length against residue. From 0.8 to 1.1 ns the residue falls from 1.8 % to 0.3 % at tt and
+  from 2.8 % to 0.6 % at ss_cold, and the third hit's overdrive at ss_cold moves by less than
+  0.1 mV (3.67 against 3.59 mV with 1.42 and 3.2 ns). A residue of the other sign would take off
+  what it adds here. The length matters through the phase, because the clamp must open before the
+  hit: 1.1 ns is the longest reset that still allows a hit at 1.2 ns.
+- Taus against noise. A longer shaper tau raises the peak faster than the white noise, and a slower
+  CSA lowers the noise faster than the peak. With the CSA at 1.14 ns, a tau_s of 1.5 to 3.2 ns
+  takes the peak from 6.83 to 9.58 mV and the noise from 0.581 to 0.645 mV. With tau_s at 3.2 ns,
+  a CSA rise of 0.91 to 1.42 ns takes the peak from 10.20 to 8.93 mV and the noise from 0.724 to
+  0.575 mV. Both slow the shaper's crossing at ss_cold, from 1.26 ns (0.91 and 1.5 ns) to
+  1.60 ns (1.42 and 3.2 ns).
+
+Only tau_s of 3.2 ns with a CSA rise of 1.14 or 1.42 ns reaches a threshold over noise of 7 at
+ff_hot.
+
+Choice
+~~~~~~
+
+No choice meets the burst at ss_cold with the present discriminator fits. The fires at tt meet for
+every row up to a phase of 1.5 ns. At ss_cold the discriminator takes about 2.2 ns from the
+shaper's crossing to fire on the third burst hit and about 2.4 ns on the lone hit, whose fire comes
+after the edge in every row with a threshold over noise of 7. The model's pre-amplifier has not
+returned to rest after the previous fire, so in the model a burst hit fires about 0.2 ns before a
+lone hit. Only 21 choices, with a CSA rise of 0.91 or 1.14 ns and tau_s of 2.6 ns or less, fire
+every hit inside its own frame at ss_cold, and none of them keeps the 0.2 ns to the edge. Their
+threshold over noise at ff_hot is 6.3 at most.
+
+We take as the best trade a hit phase of 1.2 ns, a reset of 1.0 ns with the clamp to 1.08 ns, a
+CSA rise of 1.42 ns at tt and a shaper tau of 3.2 ns at tt. Its threshold is 4.46 mV, and its
+threshold over noise is 7.76 at tt and 7.33 at ff_hot. At ss_cold the third burst hit overdrives
+the threshold by 3.61 mV and crosses it 1.62 ns after its start, which leaves the discriminator
+1.98 ns. The present discriminator takes 2.27 ns there and about 2.44 ns on the lone hit, so it
+must become about 0.5 ns faster at ss_cold at this overdrive. The 1.0 ns reset leaves 0.6 % of the
+charge at tt and 1.0 % at ss_cold, and 0.12 ns between the clamp opening and the hit.
+
+The choice asks more of the rest of the channel:
+
+- The phase generator must hold the reset length, the clamp and the hit phase over the corners.
+  The present one-shot's reset runs 0.60 ns at tt and 0.88 ns at ss_cold.
+- The CSA rise of 1.42 ns needs a heavier band limit, and band limits above 100 fF have already
+  made the reset loop alternate between frames (the first of the attempts above). tau_r is
+  assumed not to change with it. If the band limit cannot grow, the CSA as it is (1.14 ns) with tau_s of 3.2 ns gives
+  7.02 at ff_hot and leaves 2.06 ns at ss_cold, with no margin on the noise estimate.
+- A tau_s of 3.2 ns at tt is about 4.2 ns at ss_cold, so a hit's tail reaches well into the next
+  frame and only the clamp removes it.
+- The sweep has no kick as the reset or the clamp opens. The clamp of the earlier attempts put 2 to
+  6 mV on the shaper node as it opened and fired the discriminator, so its dummy must take that
+  back before the hit at 1.2 ns.

@@ -20,15 +20,23 @@ the step. Units are ns, mV and aC.
 - Reset. For ``reset_ns`` after every clock edge, and while ``csa_hold`` is set, the switch drains
   the charge. At the release the charge is ``reset_residue * q0 + pedestal_ac``, where ``q0`` is
   the charge that the reset found, so the reset is a linear map of the frame's charge. The residue
-  can take either sign. An injection frame adds ``inject_ac`` at the release.
+  can take either sign. An injection frame adds ``inject_ac`` at the release. While the switch is
+  closed the CSA output follows the draining charge with ``csa_rise_ns``, or, when
+  ``reset_tau_ns`` is set, decays to its reset level as ``exp(-t / reset_tau_ns)``, as a
+  diode-connected stage settles.
 - Release dip. As the switch opens, the CSA output dips by ``release_kick_mv`` and recovers with
   ``release_tau_ns`` while the dummy takes the switch's charge back. The dip appears at the output
   directly, because it is faster than the CSA's closed-loop rise.
 - Shaper. A CR high-pass: the output is ``shaper_gain * (v_csa - v_c)``, and the capacitor's
   voltage ``v_c`` follows the CSA output with ``shaper_tau_ns``. The gain below one is the
   divider of the 110 fF capacitor with the discriminator's input.
+- Clamp. For ``clamp_ns`` after every clock edge, and while ``csa_hold`` is set, the clamp holds
+  the shaper output at rest (0 mV, noise included), and ``v_c`` equals the CSA output with the
+  release dip. The CR therefore keeps nothing of the frame before, and the output starts from
+  rest when the clamp opens. With ``clamp_ns`` at 0 there is no clamp, even under ``csa_hold``.
 - Noise. A seeded Gaussian sequence, low-passed with ``noise_rise_ns`` and high-passed with
-  ``noise_fall_ns``, and scaled so that its rms at the shaper output is ``noise_rms_mv``.
+  ``noise_fall_ns``, and scaled so that its rms at the shaper output is ``noise_rms_mv``. The
+  clamp sets the noise to zero, and after it opens the noise grows back with ``noise_rise_ns``.
 - Discriminator. The pre-amplifier's output, referred to its input, lags the overdrive
   ``v_shaper - vth_mv - offset_mv`` by ``disc_tau_ns`` and trips at zero, so its static trip point
   is the threshold plus the residual offset and the delay grows as the overdrive falls. ``hit``
@@ -73,6 +81,10 @@ drawing:
 
 The CR-RC shape of the noise density is the same with its two time constants swapped, up to its
 scale, so the fit gives the pair, shorter first. The generated noise is the same either way.
+
+``clamp_ns`` and ``reset_tau_ns`` describe a frame with the shaper clamp and are not fitted. Both
+default to 0, and with both at 0 the model is the channel as the model bench fits it, without a
+clamp and with the reset's closed-loop return.
 
 The fits and the searches are in ``model/fit.py`` and are tested in
 ``tests/test_model_fit.py``.
@@ -274,6 +286,17 @@ pile-up, two hits in one frame counted once. At 50 % occupancy and the bench's p
 frame with hits are 0.708 at tt, 0.616 at ss_cold and 0.694 at ff_hot, against counts per hit of
 0.511, 0.445 and 0.499.
 
+Hit frames
+----------
+
+With ``+hit_frames`` the testbench runs ten idle frames, a lone hit, ten idle frames, a hit in each
+of three consecutive frames and two idle frames, every hit ``phase_ns`` after its clock edge. For
+each hit it prints whether its frame fired exactly once after the hit's start, the delay to the
+first fire after the start (in its frame or later), and the peak of the shaper output from the
+hit's start to the next edge. The fires in the idle frames are printed as ``idle_fires``, and
+``+trace=1`` prints the shaper output at every step. ``model/frame_sweep.py`` runs it over the
+frame's timing and time constants (note "Frame hygiene", section "Choosing the frame").
+
 Limits of the model
 -------------------
 
@@ -282,7 +305,10 @@ Limits of the model
   reset sees the model's drain alone.
 - The discriminator is one pole with a fixed delay. It follows the five step delays of
   ``benches/model_disc.sp`` within 25 ps at tt (model bench at tt),
-  and it does not model the pre-amplifier's limiting after a large overdrive.
+  and it does not model the pre-amplifier's limiting after a large overdrive. Its state is not
+  reset between frames, so a hit in the frame after a fire starts from a pre-amplifier that has
+  not returned to rest and fires about 0.2 ns sooner than a lone hit (frame sweep on the
+  model at ss_cold, note "Frame hygiene"). Only the auto-zero ties it to the baseline.
 - The noise is stationary. The reset's effect on the noise, which ``.noise`` cannot show either,
   is not in it.
 - The model has no supply or temperature input. Each corner is a parameter set.

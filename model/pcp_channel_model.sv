@@ -18,6 +18,7 @@ module pcp_channel_model (
   real    csa_gain_mv_per_ac = 0.18;   // CSA output step per charge
   real    csa_rise_ns        = 0.9;    // closed-loop rise time constant
   real    reset_ns           = 0.45;   // reset pulse after each clock edge
+  real    reset_tau_ns       = 0.0;    // CSA output settling in reset; 0 keeps the closed-loop rise
   real    reset_residue      = 0.01;   // share of the frame's charge left after the reset, of either sign
   real    pedestal_ac        = -5.0;   // charge left by the reset release
   real    release_kick_mv    = -10.0;  // CSA output dip as the switch opens, until the dummy takes the charge
@@ -25,6 +26,7 @@ module pcp_channel_model (
   real    inject_ac          = 160.0;  // lands as the reset opens
   real    shaper_gain        = 0.8;    // CR coupling into the discriminator's input
   real    shaper_tau_ns      = 1.5;
+  real    clamp_ns           = 0.0;    // shaper clamp after each clock edge and with csa_hold; 0 for none
   real    noise_rms_mv       = 0.6;    // shaper-output noise, band-limited by the two time constants
   real    noise_rise_ns      = 0.3;    // the shorter of the two; the density is the same if they swap
   real    noise_fall_ns      = 80.0;
@@ -45,6 +47,7 @@ module pcp_channel_model (
     read_parameter("csa_gain_mv_per_ac", csa_gain_mv_per_ac);
     read_parameter("csa_rise_ns", csa_rise_ns);
     read_parameter("reset_ns", reset_ns);
+    read_parameter("reset_tau_ns", reset_tau_ns);
     read_parameter("reset_residue", reset_residue);
     read_parameter("pedestal_ac", pedestal_ac);
     read_parameter("release_kick_mv", release_kick_mv);
@@ -52,6 +55,7 @@ module pcp_channel_model (
     read_parameter("inject_ac", inject_ac);
     read_parameter("shaper_gain", shaper_gain);
     read_parameter("shaper_tau_ns", shaper_tau_ns);
+    read_parameter("clamp_ns", clamp_ns);
     read_parameter("noise_rms_mv", noise_rms_mv);
     read_parameter("noise_rise_ns", noise_rise_ns);
     read_parameter("noise_fall_ns", noise_fall_ns);
@@ -94,10 +98,11 @@ module pcp_channel_model (
   real shaper_mv;       // discriminator input above the baseline
   real preamp_mv;       // pre-amplifier output, referred to its input
   logic decision;
+  integer steps = 0;    // counts the steps, for testbenches that sample each one
 
   // STEP
   // Each first-order stage moves by its exact exponential factor over one step.
-  real csa_factor, shaper_factor, disc_factor, drain_factor, kick_factor;
+  real csa_factor, shaper_factor, disc_factor, drain_factor, kick_factor, settle_factor;
   real delivered_ac, delivered_before_ac;
   real noise_hold, noise_kick, noise_slow_factor, noise_band_rms;
   logic was_reset;
@@ -109,6 +114,7 @@ module pcp_channel_model (
     disc_factor       = 1.0 - $exp(-step_ns / disc_tau_ns);
     drain_factor      = $exp(-4.0 * step_ns / reset_ns);   // the switch settles the CSA in a quarter of the pulse
     kick_factor       = $exp(-step_ns / release_tau_ns);
+    settle_factor     = (reset_tau_ns > 0.0) ? $exp(-step_ns / reset_tau_ns) : 0.0;
     noise_band_rms    = noise_rms_mv * $sqrt((noise_rise_ns + noise_fall_ns) / noise_fall_ns);
     noise_hold        = $exp(-step_ns / noise_rise_ns);
     noise_kick        = noise_band_rms * $sqrt(1.0 - noise_hold * noise_hold);
@@ -127,13 +133,15 @@ module pcp_channel_model (
 
     forever begin
       real since_edge_ns;
-      logic in_reset;
+      logic in_reset, clamped;
       #(step_ns);
       since_edge_ns = $realtime - edge_ns;
 
       // CSA
       // The diode's charge collects on the feedback capacitor, and the closed reset switch drains it.
       // What the release leaves follows the charge that the reset found, so it is set at release.
+      // With reset_tau_ns set, the output settles in reset as a diode-connected stage, not with the
+      // closed-loop rise.
       in_reset  = csa_hold || since_edge_ns < reset_ns;
       delivered_ac = diode_charge_ac + diode_level_na * ($realtime - diode_since_ns);
       charge_ac = charge_ac + delivered_ac - delivered_before_ac;
@@ -146,14 +154,21 @@ module pcp_channel_model (
         kick_mv   = release_kick_mv;
       end
       was_reset = in_reset;
-      csa_mv = csa_mv + csa_factor * (csa_gain_mv_per_ac * charge_ac - csa_mv);
+      if (in_reset && reset_tau_ns > 0.0) csa_mv = csa_mv * settle_factor;
+      else csa_mv = csa_mv + csa_factor * (csa_gain_mv_per_ac * charge_ac - csa_mv);
 
       // SHAPER
       // The release dip appears at the CSA output directly, faster than its closed-loop rise.
+      // The clamp holds the output node, noise included, so the noise restarts from zero at its release.
+      clamped = clamp_ns > 0.0 && (csa_hold || since_edge_ns < clamp_ns);
       shaper_cap_mv = shaper_cap_mv + shaper_factor * (csa_mv + kick_mv - shaper_cap_mv);
       if (noise_kick > 0.0)
         noise_band_mv = noise_hold * noise_band_mv + noise_kick * $dist_normal(seed, 0, 1000000) * 1.0e-6;
       noise_slow_mv = noise_slow_mv + noise_slow_factor * (noise_band_mv - noise_slow_mv);
+      if (clamped) begin
+        shaper_cap_mv = csa_mv + kick_mv;
+        noise_band_mv = noise_slow_mv;
+      end
       noise_mv      = noise_band_mv - noise_slow_mv;
       shaper_mv     = shaper_gain * (csa_mv + kick_mv - shaper_cap_mv) + noise_mv;
 
@@ -162,6 +177,7 @@ module pcp_channel_model (
       if (az_fb || az_ref) preamp_mv = -vth_mv;
       else preamp_mv = preamp_mv + disc_factor * (shaper_mv - vth_mv - offset_mv - preamp_mv);
       decision = preamp_mv > disc_overdrive_mv;
+      steps++;
     end
   end
 

@@ -1,4 +1,4 @@
-// Hit trains through the channel model: a lone hit for the minimum detected charge, or Poisson trains.
+// Hit trains through the channel model: a lone hit for the minimum detected charge, a burst, or Poisson trains.
 `timescale 1ns / 1ps
 
 module tb_model;
@@ -37,6 +37,19 @@ module tb_model;
   always @(posedge hit) begin
     fires++;
     fires_in_frame++;
+  end
+
+  // SHAPER SAMPLES
+  // Taken once a model step, after the step has settled. The peak is taken from window_from_ns
+  // up to, and not including, window_to_ns.
+  integer trace = 0;
+  real    window_from_ns = 0.0, window_to_ns = 0.0;
+  real    peak_mv = 0.0;
+
+  always @(channel.steps) begin
+    if (trace) $display("shaper %.3f %.6f", $realtime, channel.shaper_mv);
+    if ($realtime >= window_from_ns && $realtime < window_to_ns && channel.shaper_mv > peak_mv)
+      peak_mv = channel.shaper_mv;
   end
 
   // LONE HIT
@@ -87,6 +100,74 @@ module tb_model;
     end
   endtask
 
+  // LONE HIT AND BURST
+  // Ten idle frames, a lone hit, ten idle frames, a hit in each of three consecutive frames and two
+  // idle frames, every hit at phase_ns. Each hit prints whether its frame fired exactly once, after
+  // the hit's start, and the shaper's peak from the hit's start to the next clock edge. Its delay
+  // runs to the first fire after its start, in its frame or later, so a late fire is still timed.
+  real fire_at_ns[$];
+
+  always @(posedge hit) fire_at_ns.push_back($realtime);
+
+  task automatic hit_frames();
+    string  names[$] = '{"lone", "burst_1", "burst_2", "burst_3"};
+    integer pattern[$] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0, 0};
+    real    start_ns[$], end_ns[$], peaks_mv[$];
+    integer own[$];
+    integer idle_fires = 0, in_frame, after_start;
+    real    frame_ns, delay_ns;
+
+    foreach (pattern[frame]) begin
+      frame_ns = $realtime;
+      if (pattern[frame]) begin
+        start_ns.push_back(frame_ns + phase_ns);
+        end_ns.push_back(frame_ns + FRAME_NS);
+        schedule(frame_ns + phase_ns, charge_ac / HIT_NS);
+        schedule(frame_ns + phase_ns + HIT_NS, -charge_ac / HIT_NS);
+        peak_mv        = -1.0e9;
+        window_from_ns = frame_ns + phase_ns;
+        window_to_ns   = frame_ns + FRAME_NS;
+      end
+      apply_changes_until(frame_ns + FRAME_NS);
+      @(posedge clk);
+
+      // FIRES IN THIS FRAME
+      in_frame = 0;
+      after_start = 0;
+      foreach (fire_at_ns[index])
+        if (fire_at_ns[index] >= frame_ns && fire_at_ns[index] < frame_ns + FRAME_NS) begin
+          in_frame++;
+          if (pattern[frame] && fire_at_ns[index] >= frame_ns + phase_ns) after_start++;
+        end
+      if (pattern[frame]) begin
+        own.push_back(in_frame == 1 && after_start == 1);
+        peaks_mv.push_back(peak_mv);
+      end
+      else idle_fires += in_frame;
+    end
+
+    // HIT FRAMES
+    foreach (names[hit_index]) begin
+      in_frame = 0;
+      foreach (fire_at_ns[index])
+        if (fire_at_ns[index] >= end_ns[hit_index] - FRAME_NS && fire_at_ns[index] < end_ns[hit_index])
+          in_frame++;
+      delay_ns = -1.0;
+      foreach (fire_at_ns[index])
+        if (delay_ns < 0.0 && fire_at_ns[index] >= start_ns[hit_index])
+          delay_ns = fire_at_ns[index] - start_ns[hit_index];
+      if (delay_ns >= 0.0)
+        $display("%s start_ns=%.3f end_ns=%.3f own=%0d fires=%0d delay_ns=%.4f peak_mv=%.6f",
+                 names[hit_index], start_ns[hit_index], end_ns[hit_index], own[hit_index], in_frame,
+                 delay_ns, peaks_mv[hit_index]);
+      else
+        $display("%s start_ns=%.3f end_ns=%.3f own=%0d fires=%0d delay_ns=none peak_mv=%.6f",
+                 names[hit_index], start_ns[hit_index], end_ns[hit_index], own[hit_index], in_frame,
+                 peaks_mv[hit_index]);
+    end
+    $display("idle_fires = %0d", idle_fires);
+  endtask
+
   task automatic train();
     real    mean, frame_ns, start_ns;
     integer hits = 0, hit_frames = 0, count;
@@ -121,8 +202,10 @@ module tb_model;
     void'($value$plusargs("frames=%d", frames));
     void'($value$plusargs("random_phase=%d", random_phase));
     void'($value$plusargs("hit_seed=%d", hit_seed));
+    void'($value$plusargs("trace=%d", trace));
     @(posedge clk);
     if (occupancy > 0.0 || $test$plusargs("train")) train();
+    else if ($test$plusargs("hit_frames")) hit_frames();
     else lone_hit();
     $finish;
   end
