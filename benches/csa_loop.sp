@@ -1,8 +1,12 @@
 charge amplifier loop gain in integration and in reset
 .include $ROOT/benches/common.inc
+.include $ROOT/circuits/pcp_disc.spice
 vdda vdda 0 {vdd}
 xbias vbp vbn vb vdda 0 vdda 0 pcp_bias
 von on 0 {vdd}
+
+* Each shaper drives the discriminator in its counting state, both auto-zero phases open.
+vthreshold vth 0 {vth}
 
 * The loop is broken at the CSA input. Each mode has two copies: in one the input is driven through
 * 1 uF and the output is loaded as in the channel (forward gain), in the other the output is driven
@@ -12,20 +16,21 @@ vac drive 0 dc 0 ac 1
 
 * INTEGRATION
 xforward in_f out_f 0 on vbp vbn vdda 0 pcp_csa
-xshaper_f out_f shaper_f 0 pcp_shaper
-cdisc_f shaper_f 0 25f
+xshaper_f out_f shaper_f 0 on 0 pcp_shaper
+xdisc_f shaper_f vth 0 on 0 on vb vbp vbn vdda 0 hit_f pcp_disc
 cdiode_f in_f 0 50f
 rop_f in_f out_f 1g noisy=0
 cdrive_f drive in_f 1u
 
 xfeedback in_b out_b 0 on vbp vbn vdda 0 pcp_csa
-xshaper_b out_b shaper_b 0 pcp_shaper
-cdisc_b shaper_b 0 25f
+xshaper_b out_b shaper_b 0 on 0 pcp_shaper
+xdisc_b shaper_b vth 0 on 0 on vb vbp vbn vdda 0 hit_b pcp_disc
 cdiode_b in_b 0 50f
 rop_b in_b out_b 1g noisy=0
 cdrive_b drive out_b 1u
 
 * RESET
+* The shaper's clamp is held with the reset.
 * The switch is bilateral, so the forward copy keeps its own switch open and an external copy of the
 * reset switch loads its output to AC ground instead; otherwise the drive would reach the output through
 * the switch and the loop would read as unity at every frequency.
@@ -33,14 +38,14 @@ xforward_r in_fr out_fr 0 on vbp vbn vdda 0 pcp_csa
 xswitch_fr out_fr on sink_fr 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 csink_fr sink_fr 0 1u
 rop_fr in_fr out_fr 1g noisy=0
-xshaper_fr out_fr shaper_fr 0 pcp_shaper
-cdisc_fr shaper_fr 0 25f
+xshaper_fr out_fr shaper_fr on 0 0 pcp_shaper
+xdisc_fr shaper_fr vth 0 on 0 on vb vbp vbn vdda 0 hit_fr pcp_disc
 cdiode_fr in_fr 0 50f
 cdrive_fr drive in_fr 1u
 
 xfeedback_r in_br out_br on 0 vbp vbn vdda 0 pcp_csa
-xshaper_br out_br shaper_br 0 pcp_shaper
-cdisc_br shaper_br 0 25f
+xshaper_br out_br shaper_br on 0 0 pcp_shaper
+xdisc_br shaper_br vth 0 on 0 on vb vbp vbn vdda 0 hit_br pcp_disc
 cdiode_br in_br 0 50f
 cdrive_br drive out_br 1u
 

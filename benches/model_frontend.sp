@@ -31,9 +31,9 @@ rinj_en inj_en_source inj_en 1k
 ihit in 0 pulse(0 89n {60n + hit_phase} 50p 50p 1.75n 1)
 
 .tran 10p 75n
-.save v(out) v(shaper_out) v(rst) v(clk)
+.save v(out) v(shaper_out) v(rst) v(clk) v(clamp)
 .control
 run
-wrdata frontend.txt v(out) v(shaper_out) v(rst) v(clk)
+wrdata frontend.txt v(out) v(shaper_out) v(rst) v(clk) v(clamp)
 .endc
 .end

@@ -18,6 +18,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from frame_hygiene import settling_tau  # noqa: E402
+from frames import WaveformError, hit_phase  # noqa: E402
+
 ROOT = Path.cwd()
 HIT_CHARGE_AC = 160.2          # 89 nA for 1.8 ns
 HIT_CURRENT_NA = 89.0
@@ -80,7 +84,7 @@ def simulate(deck, folder, header, netlist, params=None):
 # FRONT END
 
 def fit_front_end(folder):
-    time, (csa, shaper, reset, clock) = fit.read_wrdata(folder / "frontend.txt", 4)
+    time, (csa, shaper, reset, clock, clamp) = fit.read_wrdata(folder / "frontend.txt", 5)
     time, csa, shaper = time * 1e9, csa * 1e3, shaper * 1e3
     supply = float(np.max(clock))
 
@@ -90,7 +94,8 @@ def fit_front_end(folder):
         return time[span], values[span] - np.interp(time[span] - FRAME_NS, time, values)
 
     # CSA and CR against the idle frame before the hit
-    hit_start = 61.0
+    phase = hit_phase() * 1e9
+    hit_start = 60.0 + phase
     span_time, csa_step = frame_shifted(csa, hit_start, 64.9)
     _, shaper_step = frame_shifted(shaper, hit_start, 64.9)
     charge = fit.pulse_charge(span_time, hit_start, HIT_WIDTH_NS, HIT_CURRENT_NA)
@@ -102,12 +107,21 @@ def fit_front_end(folder):
     # reset, pedestal and residue of the hit after the next reset
     edge = 55.0
     reset_end = fit.crossing(time, reset, supply / 2, edge, rising=False)
+    clamp_end = fit.crossing(time, clamp, supply / 2, edge, rising=False)
     held = fit.sample(time, csa, fit.crossing(time, reset, 0.9 * supply, edge, rising=False))
     idle = fit.sample(time, csa, 59.9)
     before_reset = fit.sample(time, csa, 64.9) - idle
     after_reset = fit.sample(time, csa, 69.9) - idle
     if before_reset <= 0:
         raise fit.FitError("the hit does not raise the CSA output")
+
+    # settling in reset after the hit, from the first 0.1 ns of conduction to 0.1 ns before the release
+    next_edge = edge + 2 * FRAME_NS
+    next_end = fit.crossing(time, reset, supply / 2, next_edge, rising=False)
+    try:
+        reset_tau = settling_tau(time * 1e-9, csa, (next_edge + 0.1) * 1e-9, (next_end - 0.1) * 1e-9) * 1e9
+    except WaveformError as error:
+        raise fit.FitError(f"reset settling: {error}")
 
     # release kick: the CSA output dips as the switch opens and recovers as the dummy takes the charge
     span = (time >= reset_end) & (time <= 59.9)
@@ -125,6 +139,9 @@ def fit_front_end(folder):
         "shaper_gain": shaper_gain,
         "shaper_tau_ns": shaper_tau,
         "reset_ns": reset_end - edge,
+        "reset_tau_ns": reset_tau,
+        "clamp_ns": clamp_end - edge,
+        "phase_ns": phase,
         "reset_residue": after_reset / (gain * HIT_CHARGE_AC),
         "pedestal_ac": (idle - held) / gain,
         "release_kick_mv": kick,

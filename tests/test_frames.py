@@ -102,7 +102,7 @@ def test_hits_script_prints_the_figures(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert lines["single_fires"] == "1"
     assert lines["burst_wrong_frames"] == "2"
-    assert float(lines["delay_frame15_ns"]) == pytest.approx(1.5, abs=0.06)
+    assert float(lines["delay_frame15_ns"]) == pytest.approx(2.5 - hit_phase() * 1e9, abs=0.06)
     assert float(lines["delay_ns"]) == pytest.approx(1000)
     assert lines["idle_fires"] == "1"
 
@@ -126,7 +126,7 @@ def test_hits_script_reads_a_pattern_after_a_frame_offset(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert lines["single_fires"] == "1"
     assert lines["burst_wrong_frames"] == "2"
-    assert float(lines["delay_frame15_ns"]) == pytest.approx(1.5, abs=0.06)
+    assert float(lines["delay_frame15_ns"]) == pytest.approx(2.5 - hit_phase() * 1e9, abs=0.06)
     assert lines["idle_fires"] == "1"
 
 

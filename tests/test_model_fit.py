@@ -199,31 +199,35 @@ def test_step_at_the_range_end_fails():
 # FRONT END
 
 def write_front_end(folder, gain=0.145, rise=1.1, coupling=0.76, shaper_tau=2.1, residue=0.15,
-                    kick=-10.0, kick_tau=0.8, held=5.0, injected_ac=158.0):
+                    kick=-10.0, kick_tau=0.8, held=5.0, injected_ac=158.0, reset_ns=1.2, reset_tau=0.15):
     """A front-end run as the deck writes it, built from known parameters (mV, ns)."""
     time = np.arange(0.0, 75.0, 0.01)
     base = 720.0
+    phase = bench.hit_phase() * 1e9
     csa = np.full_like(time, base)
     reset = np.zeros_like(time)
-    charge = fit.pulse_charge(time, 61.0, 1.8, 89.0)
+    clamp = np.zeros_like(time)
+    charge = fit.pulse_charge(time, 60.0 + phase, 1.8, 89.0)
     hit = gain * fit.lag(time, charge, rise)
     for edge in np.arange(0.0, 75.0, 5.0):
         frame = (time >= edge) & (time < edge + 5.0)
-        release = edge + 0.6
+        release = edge + reset_ns
         reset[frame] = np.clip((release + 0.05 - time[frame]) / 0.1, 0.0, 1.0) * 1.8
+        clamp[frame] = np.clip((release + 0.13 - time[frame]) / 0.1, 0.0, 1.0) * 1.8
         closed = frame & (time < release)
         opened = frame & (time >= release)
-        csa[closed] = base + held
+        found = csa[np.searchsorted(time, edge) - 1] - base - held if edge > 0 else 0.0
+        csa[closed] = base + held + found * np.exp(-(time[closed] - edge) / reset_tau)
         csa[opened] = base + kick * np.exp(-(time[opened] - release) / kick_tau)
         if edge == 40.0:
-            csa[opened] += gain * injected_ac * (1 - np.exp(-np.clip(time[opened] - 40.7, 0, None) / rise))
+            csa[opened] += gain * injected_ac * (1 - np.exp(-np.clip(time[opened] - release - 0.1, 0, None) / rise))
         if edge == 60.0:
             csa[opened] += hit[opened]
         if edge == 65.0:
             csa[opened] += residue * gain * 160.2
     shaper = coupling * fit.highpass(time, csa - base, shaper_tau)
     columns = []
-    for values in (csa * 1e-3, shaper * 1e-3, reset, np.full_like(time, 1.8)):
+    for values in (csa * 1e-3, shaper * 1e-3, reset, np.full_like(time, 1.8), clamp):
         columns += [time * 1e-9, values]
     np.savetxt(folder / "frontend.txt", np.array(columns).T)
 
@@ -235,12 +239,21 @@ def test_front_end_recovered(tmp_path):
     assert found["csa_rise_ns"] == pytest.approx(1.1, rel=0.03)
     assert found["shaper_gain"] == pytest.approx(0.76, rel=0.03)
     assert found["shaper_tau_ns"] == pytest.approx(2.1, rel=0.03)
-    assert found["reset_ns"] == pytest.approx(0.6, abs=0.02)
+    assert found["reset_ns"] == pytest.approx(1.2, abs=0.02)
+    assert found["clamp_ns"] == pytest.approx(1.28, abs=0.02)
+    assert found["reset_tau_ns"] == pytest.approx(0.15, rel=0.05)
+    assert found["phase_ns"] == pytest.approx(bench.hit_phase() * 1e9)
     assert found["reset_residue"] == pytest.approx(0.15, rel=0.05)
     assert found["release_kick_mv"] == pytest.approx(-10.0, rel=0.05)
     assert found["release_tau_ns"] == pytest.approx(0.8, rel=0.03)
     assert found["inject_ac"] == pytest.approx(158.0, rel=0.03)
-    assert found["pedestal_ac"] == pytest.approx((-10.0 * math.exp(-4.3 / 0.8) - 5.0) / 0.145, rel=0.05)
+    assert found["pedestal_ac"] == pytest.approx((-10.0 * math.exp(-3.7 / 0.8) - 5.0) / 0.145, rel=0.05)
+
+
+def test_front_end_settling_a_factor_of_two_slower(tmp_path):
+    write_front_end(tmp_path, reset_tau=0.3)
+    found, _ = bench.fit_front_end(tmp_path)
+    assert found["reset_tau_ns"] == pytest.approx(0.3, rel=0.05)
 
 
 def test_front_end_residue_of_the_other_sign(tmp_path):
