@@ -1,67 +1,84 @@
-.subckt pcp_phase clk csa_hold inj_en az_fb_in az_ref_in rst rst_b inj inj_b azf azf_b azr azr_b
+.subckt pcp_phase clk csa_hold inj_en az_fb_in az_ref_in rst rst_b clamp clamp_b inj inj_b azf azf_b azr azr_b
 + vbp vbn vdda vssa
 * Logic devices are minimum size unless a comment says otherwise, to keep the switched charge down.
+* vbp is not used since the one-shot has no pfet current source.
 
 * LOCAL BIAS
-* The starving devices kick their gates at every edge, so they hang on filtered copies of vbn and vbp.
-* This keeps the kick (about 10 mV locally) out of the CSA and discriminator, which share vbn and vbp.
-xrbn vbn vbn_local vssa sky130_fd_pr__res_high_po w=0.35 l=100    ; about 100 kohm
-xcbn vbn_local vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10          ; 0.2 pF, 20 ns with the resistor
-xrbp vbp vbp_local vssa sky130_fd_pr__res_high_po w=0.35 l=100
-xcbp vbp_local vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The sink kicks its gate at every edge, so it hangs on a filtered copy of vbn.
+xrbn vbn vbn_local vssa sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
+xcbn vbn_local vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 20 ns with the resistor
 
-* RESET ONE-SHOT
-* dn is clk inverted, and falls a bias-referenced delay after clk rises
-xdp dn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xds dn vbn_local dtail vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.44 as=0.87 pd=3.58 ps=7.16    ; about 14 uA, sets the reset width
-xdn dtail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* DELAY
+* The clock charges the delay node through xrdelay, and its charge comes from the clock's driver.
+* The time constant is several times the clock's low phase, so the node swings between about 0.4 and
+* 1.4 V at tt and the width depends on the clock's period and duty cycle.
+xrdelay clk delay vssa sky130_fd_pr__res_high_po w=0.35 l=180 $ 180 kohm, with xcdelay about 1 ns
+xcdelay delay vssa sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 5 fF, above the sense gate and the resistor's end
 
-* SHARPEN THE DELAYED EDGE
-xd2p d2 dn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2n d2 dn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd3p d3 d2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd3n d3 d2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SENSE
+* sense is set high while the clock is low. With the clock high the sink pulls it down once the hvt
+* pfet can no longer carry the sink's current, and xsnap completes the fall. At the slow, cold corner
+* the hvt threshold is larger and the supply lower, which cancels the slower RC and logic.
+xpre sense clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsense sense delay vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, so its threshold carries the corner trend
+xsink sense vbn_local sink vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the reset width: 2 um more ends it about 0.11 ns sooner
+xsnap sense sense_b sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkon sink clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsbp sense_b sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsbn sense_b sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PULSE
-* a = !(clk & d3) is low from the clock edge until the delayed edge arrives
-xap1 a clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xap2 a d3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xan1 a clk an vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xan2 an d3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhp hold_b csa_hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhn hold_b csa_hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start = !((clk & sense) | csa_hold) is low from the clock edge until sense falls
+xap1 ap clk vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ series pull-up, so start rises in about 0.1 ns
+xap2 ap sense vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xap1
+xap3 start csa_hold ap vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xap1
+xan1 start clk an vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ starts the reset at the clock edge
+xan2 an sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xan3 start csa_hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* TAP
+xtp tap start vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtn tap start vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * RESET DRIVERS
-* rst = !(a & hold_b): full swing and flat for the whole pulse. Its long series pull-down slows the fall
-* to about 150 ps, which cuts the switch's charge injection.
-xrp1 rst a vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58       ; rises in 50 ps into 6 fF
-xrp2 rst hold_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrn1 rst a rn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42          ; slow fall
-xrn2 rn hold_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* rst_b = a & hold_b through its own fast gates. It must rise while rst is still falling, so that the
-* dummy takes up its charge at the same moment as the switch lets its own go; driven from rst it came
-* about 80 ps late and the CSA amplified the gap into a spike of several millivolts at the shaper.
-xqp1 rstbn a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xqp2 rstbn hold_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xqn1 rstbn a qn vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xqn2 qn hold_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbp rst_b rstbn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; rises in about 40 ps
-xbn rst_b rstbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* rst rises fast at the clock edge and falls through a resistor, so the channel charge leaves while
+* the switch still conducts. rst_b is the mirror image from the tap.
+xrp rst start vdda vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2 ps=2 $ rises in about 60 ps
+xrn rst_pull start vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrr rst_pull rst vssa sky130_fd_pr__res_high_po w=0.35 l=13 $ about 200 ps fall at tt
+xqp rst_b_pull tap vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ wide, so the resistor alone shapes the rise
+xqr rst_b_pull rst_b vssa sky130_fd_pr__res_high_po w=0.35 l=6 $ rst_b crosses half supply with rst
+xqn rst_b tap vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CLAMP DRIVERS
+* The clamp closes with the reset, and its pull-down waits for rst_b to pass an lvt threshold, so it
+* can only open after the reset. clamp_b waits for rst to leave the supply in the same way.
+xcp clamp start vdda vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2 ps=2 $ as xrp
+xcn1 clamp_stack start vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcn2 clamp_pull rst_b clamp_stack vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ lvt and wide, to open soon after rst_b rises
+xcr clamp_pull clamp vssa sky130_fd_pr__res_high_po w=0.35 l=8 $ fall time
+xkp1 clamp_b_stack tap vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xqp
+xkp2 clamp_b_pull rst clamp_b_stack vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xqp
+xkr clamp_b_pull clamp_b vssa sky130_fd_pr__res_high_po w=0.35 l=10 $ clamp_b crosses half supply with clamp
+xkn clamp_b tap vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INJECTION EDGE
-* inj_b = !(rst_b & inj_en) falls after the reset ends, and inj = !(rst | !inj_en | inj_b) rises only after
-* inj_b has fallen. On the return inj falls with rst and inj_b rises after rst_b falls, so the pair never
-* overlaps on either edge.
+* inj_b = !((clamp_b & inj_en) | inj) falls as clamp_b rises and stays low while inj is high.
+* inj = !(clamp | !inj_en | inj_b) rises once inj_b is low and clamp has fallen through the weak
+* stack's threshold, well below half supply. At the next edge inj falls with clamp, and inj_b rises
+* only after that, so the pair never overlaps.
 xgp inj_en_b inj_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgn inj_en_b inj_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkp1 inj_b rst_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkp2 inj_b inj_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkn1 inj_b rst_b kn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkn2 kn inj_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp1 bp clamp_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp2 bp inj_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp3 inj_b inj bp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn1 inj_b clamp_b bn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn2 bn inj_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn3 inj_b inj vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xjp1 jp1 inj_en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xjp2 jp2 inj_b jp1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xjp3 inj rst jp2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xjn1 inj rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xjp3 inj clamp jp2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xjn1 inj clamp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xjn2 inj inj_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xjn3 inj inj_en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -78,13 +95,13 @@ xip in_b in vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xin in_b in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * set = !(in_b | out_b)
-xsp1 sp in_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26    ; series pair
+xsp1 sp in_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair
 xsp2 set out_b sp vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsn1 set in_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsn2 set out_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * clear = !(in | out)
-xcp1 cp in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26      ; series pair
+xcp1 cp in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair
 xcp2 clear out cp vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xcn1 clear in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcn2 clear out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -92,7 +109,7 @@ xcn2 clear out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * OUTPUT BUFFERS
 xs1p set_b set vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1n set_b set vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2p out set_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26      ; 5 fF of switch gates in 50 ps
+xs2p out set_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 5 fF of switch gates in 50 ps
 xs2n out set_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc1p clear_b clear vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc1n clear_b clear vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
