@@ -2,10 +2,10 @@
 .param period=5n
 
 * hit start after the clock edge, once the reset and the clamp have opened
-.param hit_phase=1.4n
+.param hit_phase=1.5n
 
 * threshold above the baseline, referred to vssa
-.param vth=4.2m
+.param vth=3.6m
 
 * test step on the injection capacitor
 .param vtest=53m

@@ -51,12 +51,11 @@ def falling_crossing(time, value, level, start, stop):
 
 def settling_tau(time, value, start, stop):
     """Time constant of value's exponential approach to a level, fitted over [start, stop] from where
-    its deviation from the last sample has fallen to 30 % of the largest; the level is fitted with the
-    amplitude for every trial tau."""
+    its deviation from the last sample has fallen for good below 30 % of the largest; the level is
+    fitted with the amplitude for every trial tau."""
     span_time, span = window(time, value, start, stop)
     deviation = np.abs(span - span[-1])
-    peak = int(np.argmax(deviation))
-    tail = peak + int(np.argmax(deviation[peak:] <= 0.3 * deviation[peak]))
+    tail = int(np.nonzero(deviation >= 0.3 * deviation.max())[0][-1]) + 1
     span_time, span = span_time[tail:], span[tail:]
     if span.size < 8:
         raise WaveformError("too few samples to fit the reset's settling")

@@ -11,9 +11,8 @@ xcl out vssa sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, the shaper's capa
 
 * FEEDBACK AND RESET
 xcf in out sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ 5 fF, 32 mV for 160 aC
-xrs in rst out vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles the input inside a 0.4 ns reset
-xdm in rst_b in vssa sky130_fd_pr__nfet_01v8 w=1 l=0.175 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy, 17 % long so the residue has the non-firing sign (charge bench)
-xdo out rst_b out vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ placeholder: output-side half dummy
+xrs in rst out vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: at ss_cold a standard switch has 0.2 V of drive at the input's 0.76 V
+xdm in rst_b in vssa sky130_fd_pr__nfet_01v8_lvt w=0.98 l=0.175 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trimmed on the idle frame at tt and ff_hot
 
 * LOAD MIRROR
 xpd vpl vpl vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the load at 4 uA
