@@ -25,14 +25,15 @@ chit hit 0 5f
 * CSA held in reset until 12 ns as after power-up. Injection in frame 10 and a reference charge in
 * frame 15, each measured against the idle frame before it and after enough idle frames that both start
 * from the same state of the shaper, whose relaxation current loads the CSA for several frames. The
-* reference is 160.2 aC in 100 ps at the injection edge's time at typical (0.86 ns), so both see the
-* same shaping. A 200 aC diode hit in frame 17 is followed by the idle frame 18, whose pedestal is
+* reference is 160.2 aC in 100 ps at the injection edge's time at typical (phase bench), so both see
+* the same shaping. A 200 aC diode hit in frame 17 is followed by the idle frame 18, whose pedestal is
 * the residue of the large hit's reset.
+.param inject_edge=1.62n
 vhold hold_source 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
 rhold hold_source csa_hold 1k
 vinj_en inj_en_source 0 pwl(0 0 50.3n 0 50.4n {vdd} 55.3n {vdd} 55.4n 0)
 rinj_en inj_en_source inj_en 1k
-ireference in 0 pulse(0 1.602u 75.81n 20p 20p 80p 1)
+ireference in 0 pulse(0 1.602u {75n + inject_edge - 40p} 20p 20p 80p 1)
 ilarge in 0 pulse(0 111.2n {85n + hit_phase} 50p 50p 1.75n 1)
 
 .tran 20p 96n

@@ -2,8 +2,10 @@ import os
 
 from frames import WaveformError, count_at, fail, read_count, say
 
-INJECTIONS_READ = 224.9e-9
-EMPTY_READ = 384.9e-9
+# Each count is read at the end of the frame after the last one that could fire, since a fire late in
+# a frame is still rippling through the counter at that frame's end.
+INJECTIONS_READ = 229.9e-9
+EMPTY_READ = 389.9e-9
 
 
 def main(folder, vdd):
