@@ -286,5 +286,98 @@ Cases measured on the first cut and on the revision of the plan. The covering ru
      - None yet, as F1; listed as ``crossing_pedestal``.
      - ``make crossings`` (doc/crossings.rst).
 
-The architecture did not change in this revision: the clamp and its phase, the only new switch and
-phase that were tried, are not in the product, so no review of a changed plan was made.
+The architecture did not change in that revision: the clamp and its phase were tried and not kept.
+
+Review of the second revision, and of the clamped frame
+-------------------------------------------------------
+
+R15 to R19 are the cases found in the second revision of the plan. The clamped frame departs from
+that revision in three points (an lvt reset switch, no output-side dummy, and the hit at 1.5 ns with
+the reset to 1.28 ns at ss_cold); a fresh review of the changed plan, given only the specification
+and the plan, found R20 to R22. The covering runs are ``signoff sim signoff/channel.toml BENCH
+--corner C`` at commit 138de1f, schematic front end and phase generator with the extracted
+discriminator core, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it, and what it shows
+   * - R15
+     - A clamp closed after the reset's release finds the shaper node 7 to 10 mV low and pushes 0.8
+       times that through the shaper capacitor onto the CSA output, which returns it over about
+       1.2 ns, into the counting window.
+     - serious
+     - The clamp closes with the reset at the clock edge and opens after it, from the same one-shot
+       chain (``pcp_phase``), so the shaper capacitor charges from the diode-connected CSA.
+     - ``frame_hygiene`` at every corner: the idle frames after a hit and after 200 aC are within
+       0.6 mV of rest (11.7 to 15.9 mV on the first frame). ``burst_hits`` met at tt and ff_hot.
+   * - R16
+     - Six loaded tau_r do not fit before a 1.2 ns hit at ss_cold, and a shortened reset leaves
+       residue that grows from frame to frame.
+     - serious
+     - The frame is one sum at ss_cold (note "Frame hygiene", section "The frame at ss_cold"). The
+       reset ends at 1.28 ns there, the clamp at 1.41 ns, and the hit starts at 1.5 ns; the
+       discriminator must give back about 0.3 ns at ss_cold.
+     - ``phase`` at every corner: reset end 1.20, 1.28 and 1.21 ns, spread 7 %. Project row
+       ``reset_residue``: 1.91, 1.77 and 0.63 mV against 1.2 mV, still missed at tt and ss_cold.
+       ``hits`` at ss_cold: the third burst hit fires 3.60 ns after its start, past the edge.
+   * - R17
+     - A common-source second stage with a current-source load is slower than the present A2, and a
+       class-A stage slews the inner plate too slowly for the first auto-zero.
+     - serious
+     - Not taken in this revision; the discriminator's second stage is the next piece of work.
+     - None yet; ``disc_burst_ss`` in the pending list.
+   * - R18
+     - The reset samples its noise on the CSA input in every frame, and ``.noise`` with the reset
+       open cannot see it. The fresh review of the clamped frame works it out as sqrt(kT (Cin + Cf)),
+       about 20 aC rms, passed to the shaper almost whole because the clamp opens 0.07 to 0.13 ns
+       after the reset while the CSA needs about 1 ns to answer: about 0.86 mV rms at the shaper,
+       so the threshold over this term alone is about 4.2.
+     - serious
+     - Not yet. The specification's row stays the ``.noise`` estimate it names; the reset's own
+       line in the noise budget and in the model's noise trains is the noise work's.
+     - None yet; listed as ``reset_noise`` in the pending list.
+   * - R19
+     - With an output-side dummy the idle frame reads 0.51 mV at tt but 1.37 and 1.01 mV at ss_cold
+       and ff_hot; 0.5 mV allows about 6 aC of release charge on the input.
+     - moderate
+     - The input-side dummy trimmed on the idle frame at tt and ff_hot (0.98 um by 0.175 um, lvt).
+       With the clamp held past the release, an output-side dummy made the idle frame worse (+2.4
+       to +5 mV at tt), so it was left out (note "Frame hygiene", attempts 1 to 3).
+     - ``frame_hygiene`` after an idle frame: +0.94, +1.18 and -0.35 mV; ``charge``: idle pedestal
+       +7.4, +17.0 and -4.3 aC. Still missed; ``frame_hygiene`` and ``pedestal_ss_cold`` in the
+       pending list.
+   * - R20
+     - The clamp opens 0.07 to 0.13 ns after the reset, so whatever the release leaves on the CSA
+       input reaches the shaper almost whole (R18 and R21 are two such charges).
+     - serious
+     - None in this revision: a clamp held until the CSA has answered the release would cover the
+       hit's phase. The review suggests settling the release faster before the clamp opens.
+     - The idle-frame figures of ``frame_hygiene`` above; a test step of 20 aC on the input at the
+       release is not yet run.
+   * - R21
+     - Mismatch of the reset switch and its dummy gives each channel a fixed release charge of
+       12 to 21 aC sigma, 0.5 to 0.9 mV sigma at the shaper, which the auto-zero cannot store
+       because it holds the shaper at vssa. At +1.5 sigma an idle channel fires; at -3 sigma the
+       hit's crossing comes 0.4 to 0.9 ns later.
+     - moderate
+     - None yet; a smaller switch and dummy pair cuts it as the root of its area, against the reset
+       loop's settling at ss_cold.
+     - None yet: the front end has no mismatch run. Listed as ``pedestal_mismatch``.
+   * - R22
+     - The one-shot's delay node does not settle within a frame, so a 4 ns frame shortens the reset
+       by about 0.12 ns and the clamp's next edge comes before the hit's fire.
+     - minor
+     - None; the 4 ns frame is the stretch row.
+     - ``hits_4ns`` at tt: 4 wrong frames (``frame_4ns``, a stretch row that gates nothing).
+
+The review found sound: the injected charge, the reset width's spread (3.8 % from the plan's
+figures), the clamp's timing against the hit at ss_cold (0.3 ns of overlap would cost about 1 % of
+the signal), the phase generator's start-up (the delay node converges within two frames, inside
+the held frames), the leakage of the switches, the clamp's own mismatch (0.07 mV), the logic's
+sequences with ``hit`` held across an edge, and the power arithmetic (431 uW, 39.4 uA over).

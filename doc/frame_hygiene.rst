@@ -1,25 +1,35 @@
 Frame hygiene
 =============
 
-Every frame starts with the CSA reset: the switch across the feedback capacitor closes at the clock
-edge, the CSA settles as a diode-connected stage, and the switch opens about 0.6 ns later (tt). The
-shaper is a CR high-pass, so every step of the CSA output during and after the reset reaches the
-discriminator. After a hit the reset returns the CSA output by the whole hit step, and the shaper
-answers with an undershoot that decays with tau_s into the next frame.
+Every frame starts with the CSA reset and the shaper clamp. At the clock edge the reset switch
+closes across the feedback capacitor and a small switch clamps the shaper output to vssa, its rest
+level. While both are closed the CSA settles as a diode-connected stage and the shaper capacitor
+follows its output, so neither the CSA's return step nor the CR's memory of the last frame reaches
+the discriminator. The reset opens about 1.2 ns after the edge, the clamp opens 0.07 to 0.13 ns
+later, the injection edge follows the clamp, and the hit's phase is 1.5 ns. One one-shot chain in
+``pcp_phase`` makes the reset, the clamp and the injection edge, so their order is fixed.
 
 We require that the reset leaves no trace in the counting window: in an idle frame the shaper output
-stays within 0.5 mV of its rest level (0 V) from 1.0 to 5.0 ns after the edge, whatever the previous
-frame held. The ``frame_hygiene`` bench runs the front end with the discriminator as its load and
-prints the largest excursion in an idle frame after an idle frame, a 160 aC hit, an injection and a
-200 aC hit; the project row ``frame_hygiene`` holds the worst of the four at every corner. The
-``charge`` bench prints the reset pedestal in the idle frame after a 200 aC hit (row
-``pedestal_after_large``, 20 aC either sign).
+stays within 0.5 mV of its rest level (0 V) from the hit's phase to the next edge, whatever the
+previous frame held. The ``frame_hygiene`` bench runs the front end with the discriminator as its
+load and the phase generator as its driver, and prints:
+
+- the largest shaper excursion in an idle frame after an idle frame, a 160 aC hit, an injection and
+  a 200 aC hit (row ``frame_hygiene``, the worst of the four);
+- the CSA output over the counting window of the idle frame after the 200 aC hit, against the idle
+  frame after an idle frame (row ``reset_residue``, 1.2 mV, which maps to about 0.5 mV at the
+  shaper);
+- the loaded reset time constant, fitted to the tail of the CSA input's settling in the reset after
+  the 200 aC hit (``reset_tau_ns``).
+
+The ``charge`` bench prints the reset pedestal of an idle frame and of the idle frame after a
+200 aC hit (row ``pedestal_after_large``, 20 aC either sign).
 
 Present figures
 ---------------
 
-Schematic front end with the extracted discriminator core, ``signoff sim signoff/channel.toml
-frame_hygiene --corner C`` and ``charge`` at commit b042f86.
+Schematic front end and phase generator with the extracted discriminator core, ``signoff sim
+signoff/channel.toml frame_hygiene --corner C`` and ``charge`` at commit 138de1f.
 
 .. list-table::
    :header-rows: 1
@@ -29,70 +39,118 @@ frame_hygiene --corner C`` and ``charge`` at commit b042f86.
      - After a hit
      - After an injection
      - After 200 aC
+     - CSA drift after 200 aC
+     - tau_r
+     - Idle pedestal
      - Pedestal after 200 aC
    * - tt
-     - -4.3 mV
-     - -10.2 mV
-     - -11.6 mV
-     - -11.7 mV
-     - +30.8 aC
+     - +0.94 mV
+     - +0.59 mV
+     - +0.58 mV
+     - -0.59 mV
+     - -1.91 mV
+     - 0.11 ns
+     - +7.4 aC
+     - -5.0 aC
    * - ss_cold
-     - -5.0 mV
-     - -13.0 mV
-     - -15.8 mV
-     - -13.5 mV
-     - +2.3 aC
+     - +1.18 mV
+     - +0.80 mV
+     - +1.06 mV
+     - +0.69 mV
+     - -1.77 mV
+     - 0.12 ns
+     - +17.0 aC
+     - +5.7 aC
    * - ff_hot
-     - -4.1 mV
-     - -12.0 mV
-     - -10.7 mV
-     - -13.5 mV
-     - +16.6 aC
+     - -0.35 mV
+     - -0.57 mV
+     - -0.51 mV
+     - -0.62 mV
+     - -0.63 mV
+     - 0.12 ns
+     - -4.3 aC
+     - -8.0 aC
 
-Both rows are missed and stay on the pending list with these figures.
+The first frame's figures were 11.7 to 15.9 mV. The memory of the last frame is now below the
+reset's own release: the idle frame after an idle frame is the largest at tt and ss_cold. Both
+rows are still missed and stay on the pending list, ``frame_hygiene`` at every corner and
+``reset_residue`` at tt and ss_cold.
 
-Why the reset leaves a trace
-----------------------------
+The frame at ss_cold
+--------------------
 
-The residue that matters is the error on the CSA input when the switch opens. With the switch
-closed the CSA settles with a time constant of its total load over gm, about 0.12 ns with the first
-cut's 50 fF band limit. When the switch opens, the input returns to its operating point and the
-output moves by the input's error times (Cin + Cf)/Cf, which is 17, with the CSA's own rise time
-tau_a. A 30 uV error on the input therefore gives 0.5 mV at the CSA output and a similar pulse at the
-shaper. The settling needed in a 0.5 ns reset is about eight time constants, and the input's own
-80 fF (diode and gate) already sets 40 ps at 1.9 mS, so the target asks for a CSA about twice as fast
-in reset as the present one, with the band limit that sets the noise still in place.
+The frame was closed as one sum at ss_cold from measured figures (``phase``, ``frame_hygiene`` and
+``hits`` at ss_cold, commit 138de1f, schematic with the extracted core):
 
-The same factor of 17 applies to the kT/C noise sampled by the reset (about 0.12 mV rms on the
-input in reset), which ``.noise`` cannot see. It appears as a random step of about 2 mV rms at the
-CSA output in every frame, so a reset through the CSA's own loop can never give a clean frame to
-0.5 mV at the shaper with tau_a near 1.5 ns.
+.. list-table::
+   :header-rows: 1
 
-Attempts
---------
+   * - Step
+     - From the edge
+     - Length
+   * - Reset switch closes (rst through half supply)
+     - 0.22 ns
+     - 0.22 ns
+   * - Reset conducts: 8.8 loaded tau_r of 0.12 ns
+     - 1.28 ns
+     - 1.06 ns
+   * - Clamp opens
+     - 1.41 ns
+     - 0.13 ns
+   * - Margin to the hit
+     - 1.50 ns
+     - 0.09 ns
+   * - Hit to the shaper's threshold crossing, third burst hit
+     - 2.92 ns
+     - 1.42 ns
+   * - Left to the discriminator
+     - 4.80 ns
+     - 1.88 ns
+   * - Before the next edge
+     - 5.00 ns
+     - 0.20 ns
 
-Each attempt was judged by ``frame_hygiene`` at the three corners, then by ``hits`` and ``inject``.
+The discriminator takes 2.14 ns (lone hit) to 2.18 ns (third burst hit) at ss_cold, so the third
+burst hit fires 3.60 ns after its start, 0.10 ns past the next edge, and ``burst_hits`` and
+``idle_frames`` miss there. The discriminator must give back about 0.3 ns at ss_cold at about
+3.4 mV of overdrive. At tt the crossing comes 1.37 to 1.48 ns after the hit's start and the
+discriminator takes 1.67 to 1.69 ns, so every hit fires 3.03 to 3.17 ns after its start; at ff_hot
+2.78 to 2.86 ns.
 
-#. Shaper clamp to vssa closed from the reset's release for about 0.3 ns, a second half-size dummy on
-   the CSA output, on the front end with the 160 fF band limit. The reset loop no longer converged:
-   the sampled loop gain from one frame's residue to the next was about -1.6, and the CSA output
-   swung between 0.06 and 1.5 V on alternate frames (``frame_hygiene`` at tt, excursions near
-   500 mV). Band limits of 80, 100 and 120 fF gave 7, 8 and 9 mV with alternating frames above
-   100 fF. This led to the first cut's 50 fF band limit being restored.
-#. The clamp closed from the clock edge, so the shaper capacitor takes up the reset step with its
-   node held. The shaper capacitor then loads the CSA during the reset and the loop diverged again,
-   with the 50 fF band limit too (excursions of 44 to 540 mV at tt).
-#. The clamp from the reset's release, the output-side dummy with a stronger rst_b driver and the
-   input dummy trimmed to 0.195 um, on the 50 fF band limit with the 220 fF, 14 kohm shaper:
-   ``frame_hygiene`` reached 3.9 mV at tt and 5.4 mV at ff_hot, but 17.7 mV at ss_cold, where the
-   reset ends 0.89 ns after the edge and the clamp is still closed at 1.0 ns. The pedestal trim held
-   only at tt (-9.6 aC, against +81 aC at ss_cold and +148 aC at ff_hot). The same clamp and dummy on
-   the first cut's CSA and shaper gave 4.4 mV at tt and 15.6 mV at ss_cold, and in the channel its
-   release kick of 2 to 6 mV fired the discriminator: ``inject`` at tt counted 32 with no injection
-   and 0 with injections, and ``hits`` had idle fires at every corner.
+The reset's tail is slower than its start. The fitted tau_r is the slowest part of the settling,
+and the residue after a 200 aC hit still reads 1.8 to 1.9 mV at the CSA output at tt and ss_cold
+after about nine of them. A residue of 0.07 mV on the input, 0.2 % of the hit's step at the input,
+is enough for that. A longer reset would push the clamp past the hit's phase at ss_cold.
 
-None of the three was kept. The clamp, its phase and the output dummy are not in the product, and
-the review of an architecture change was not started for them.
+Attempts on the clamped frame
+-----------------------------
+
+Each attempt was judged by ``frame_hygiene`` at the three corners, then by ``hits`` and ``inject``
+at tt. Probes 1 and 2 drove the switch gates from ideal pulses in working copies that were not
+kept; attempt 3 is the product.
+
+#. Probe with the revision's parts: the reset from 0.05 to 1.2 ns, the clamp to 1.28 ns, a 1 um
+   output-side dummy, the standard-threshold switch and the hit at 1.5 ns. The memory was gone
+   (the frames after a hit within 0.4 mV of the idle frame at tt), but the release itself left
+   +2.9 mV at tt, +1.8 mV at ss_cold and -3.5 mV at ff_hot in every idle frame. The output-side
+   dummy pushed the CSA output up by 2 to 9 mV at the release, more at the fast corner, because its
+   channel forms after the switch is already off. A 0.42 um dummy still left +2.4 mV at tt on the
+   real phase generator, and none left -0.9 to -3.4 mV. The output-side dummy was dropped.
+#. The real phase generator with the standard switch and no output-side dummy: the idle frames
+   stayed within 1 mV at tt, but the CSA drift after a 200 aC hit was 13.8 mV at ss_cold. At the
+   input's 0.76 V and a 1.71 V gate, the switch has about 0.2 V of drive at ss_cold, so the reset
+   loop settled too slowly inside the real gate's shorter flat top. Wider switches helped ss_cold
+   (4 um: 0.14 mV in a probe) but made the reset loop ring at tt (1.6 mV), and the input-side
+   dummy that cancels them carries more charge.
+#. An lvt switch and an lvt input-side dummy (0.98 um by 0.175 um, trimmed on the idle frame at tt
+   and ff_hot, where 0.95 and 1.0 um gave +2.3 and -1.1 mV at tt), no output-side dummy and the hit
+   at 1.5 ns: the figures above. ss_cold no longer follows the dummy's width, and its excursion
+   is the pedestal of the release, +17 aC.
+
+Both rows stay missed after these three attempts. What is left is the reset's release charge, which
+differs between the corners by more than 0.5 mV at the shaper for any one dummy, and the slow tail
+of the reset loop. The design review records the mismatch of the switch and its dummy as a further
+source (case R21), which no run has measured yet.
 
 Choosing the frame
 ------------------
@@ -281,3 +339,58 @@ The choice asks more of the rest of the channel:
 - The sweep has no kick as the reset or the clamp opens. The clamp of the earlier attempts put 2 to
   6 mV on the shaper node as it opened and fired the discriminator, so its dummy must take that
   back before the hit at 1.2 ns.
+
+
+The transistors moved the choice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sweep assumed a tau_r of 0.175 to 0.195 ns and a reset length that holds over the corners.
+With the switch and the phase generator built, the reset at ss_cold needed 1.28 ns to leave the
+residue above, the clamp opens at 1.41 ns there, and a hit at 1.2 ns would start under the clamp.
+The hit phase is therefore 1.5 ns, which the sweep shows costs no peak and 0.3 ns of the
+discriminator's time. The CSA's rise and the shaper's tau are kept as they are: the sweep's 3.2 ns
+shaper and slower CSA would raise the threshold over noise to about 7.3 at ff_hot, and are left to
+the noise work, because they also slow the threshold crossing at ss_cold by about 0.15 ns.
+
+Why the first frame kept a trace
+--------------------------------
+
+The residue that matters is the error on the CSA input when the switch opens. With the switch
+closed the CSA settles with a time constant of its total load over gm, about 0.12 ns with the first
+cut's 50 fF band limit. When the switch opens, the input returns to its operating point and the
+output moves by the input's error times (Cin + Cf)/Cf, which is 17, with the CSA's own rise time
+tau_a. A 30 uV error on the input therefore gives 0.5 mV at the CSA output and a similar pulse at the
+shaper. The settling needed in a 0.5 ns reset is about eight time constants, and the input's own
+80 fF (diode and gate) already sets 40 ps at 1.9 mS, so the target asks for a CSA about twice as fast
+in reset as the present one, with the band limit that sets the noise still in place.
+
+The same factor of 17 applies to the kT/C noise sampled by the reset (about 0.12 mV rms on the
+input in reset), which ``.noise`` cannot see. It appears as a random step of about 2 mV rms at the
+CSA output in every frame, so a reset through the CSA's own loop can never give a clean frame to
+0.5 mV at the shaper with tau_a near 1.5 ns.
+
+Attempts on the first frame
+---------------------------
+
+Each attempt was judged by ``frame_hygiene`` at the three corners, then by ``hits`` and ``inject``.
+
+#. Shaper clamp to vssa closed from the reset's release for about 0.3 ns, a second half-size dummy on
+   the CSA output, on the front end with the 160 fF band limit. The reset loop no longer converged:
+   the sampled loop gain from one frame's residue to the next was about -1.6, and the CSA output
+   swung between 0.06 and 1.5 V on alternate frames (``frame_hygiene`` at tt, excursions near
+   500 mV). Band limits of 80, 100 and 120 fF gave 7, 8 and 9 mV with alternating frames above
+   100 fF. This led to the first cut's 50 fF band limit being restored.
+#. The clamp closed from the clock edge, so the shaper capacitor takes up the reset step with its
+   node held. The shaper capacitor then loads the CSA during the reset and the loop diverged again,
+   with the 50 fF band limit too (excursions of 44 to 540 mV at tt).
+#. The clamp from the reset's release, the output-side dummy with a stronger rst_b driver and the
+   input dummy trimmed to 0.195 um, on the 50 fF band limit with the 220 fF, 14 kohm shaper:
+   ``frame_hygiene`` reached 3.9 mV at tt and 5.4 mV at ff_hot, but 17.7 mV at ss_cold, where the
+   reset ends 0.89 ns after the edge and the clamp is still closed at 1.0 ns. The pedestal trim held
+   only at tt (-9.6 aC, against +81 aC at ss_cold and +148 aC at ff_hot). The same clamp and dummy on
+   the first cut's CSA and shaper gave 4.4 mV at tt and 15.6 mV at ss_cold, and in the channel its
+   release kick of 2 to 6 mV fired the discriminator: ``inject`` at tt counted 32 with no injection
+   and 0 with injections, and ``hits`` had idle fires at every corner.
+
+None of the three was kept on that frame. The clamped frame above replaced it.
+

@@ -123,11 +123,13 @@ def fit_front_end(folder):
     except WaveformError as error:
         raise fit.FitError(f"reset settling: {error}")
 
-    # release kick: the CSA output dips as the switch opens and recovers as the dummy takes the charge
-    span = (time >= reset_end) & (time <= 59.9)
+    # release kick: the CSA output dips as the switch opens and recovers as the dummy takes the charge.
+    # The clamp holds the shaper until it opens, so the kick that counts is what is left then.
+    kick_start = max(reset_end, clamp_end)
+    span = (time >= kick_start) & (time <= 59.9)
     dip = time[span][np.argmax(np.abs(csa[span] - idle))]
     _, kick, release_tau = fit.fit_recovery(time[span], csa[span], dip)
-    kick = kick * math.exp((dip - reset_end) / release_tau)
+    kick = kick * math.exp((dip - kick_start) / release_tau)
 
     # injection, against the idle frame before it
     inject_time, inject_step = frame_shifted(csa, 40.0, 44.9)

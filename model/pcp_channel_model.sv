@@ -105,7 +105,7 @@ module pcp_channel_model (
   real csa_factor, shaper_factor, disc_factor, drain_factor, kick_factor, settle_factor;
   real delivered_ac, delivered_before_ac;
   real noise_hold, noise_kick, noise_slow_factor, noise_band_rms;
-  logic was_reset;
+  logic was_reset, was_clamped;
 
   initial begin
     #0;
@@ -130,6 +130,7 @@ module pcp_channel_model (
     noise_slow_mv = 0.0;
     preamp_mv     = -vth_mv;
     was_reset     = 1'b1;
+    was_clamped   = 1'b0;
 
     forever begin
       real since_edge_ns;
@@ -143,6 +144,7 @@ module pcp_channel_model (
       // With reset_tau_ns set, the output settles in reset as a diode-connected stage, not with the
       // closed-loop rise.
       in_reset  = csa_hold || since_edge_ns < reset_ns;
+      clamped   = clamp_ns > 0.0 && (csa_hold || since_edge_ns < clamp_ns);
       delivered_ac = diode_charge_ac + diode_level_na * ($realtime - diode_since_ns);
       charge_ac = charge_ac + delivered_ac - delivered_before_ac;
       delivered_before_ac = delivered_ac;
@@ -151,16 +153,20 @@ module pcp_channel_model (
       kick_mv = kick_mv * kick_factor;
       if (was_reset && !in_reset) begin
         charge_ac = reset_residue * held_ac + pedestal_ac + (inj_en ? inject_ac : 0.0);
-        kick_mv   = release_kick_mv;
+        if (clamp_ns <= 0.0) kick_mv = release_kick_mv;
       end
       was_reset = in_reset;
+
+      // The clamp holds the shaper through the release, so with a clamp the dip that the shaper sees
+      // starts as the clamp opens, at what is left of it then.
+      if (was_clamped && !clamped) kick_mv = release_kick_mv;
+      was_clamped = clamped;
       if (in_reset && reset_tau_ns > 0.0) csa_mv = csa_mv * settle_factor;
       else csa_mv = csa_mv + csa_factor * (csa_gain_mv_per_ac * charge_ac - csa_mv);
 
       // SHAPER
       // The release dip appears at the CSA output directly, faster than its closed-loop rise.
       // The clamp holds the output node, noise included, so the noise restarts from zero at its release.
-      clamped = clamp_ns > 0.0 && (csa_hold || since_edge_ns < clamp_ns);
       shaper_cap_mv = shaper_cap_mv + shaper_factor * (csa_mv + kick_mv - shaper_cap_mv);
       if (noise_kick > 0.0)
         noise_band_mv = noise_hold * noise_band_mv + noise_kick * $dist_normal(seed, 0, 1000000) * 1.0e-6;

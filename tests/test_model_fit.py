@@ -244,7 +244,7 @@ def test_front_end_recovered(tmp_path):
     assert found["reset_tau_ns"] == pytest.approx(0.15, rel=0.05)
     assert found["phase_ns"] == pytest.approx(bench.hit_phase() * 1e9)
     assert found["reset_residue"] == pytest.approx(0.15, rel=0.05)
-    assert found["release_kick_mv"] == pytest.approx(-10.0, rel=0.05)
+    assert found["release_kick_mv"] == pytest.approx(-10.0 * math.exp(-0.08 / 0.8), rel=0.05)
     assert found["release_tau_ns"] == pytest.approx(0.8, rel=0.03)
     assert found["inject_ac"] == pytest.approx(158.0, rel=0.03)
     assert found["pedestal_ac"] == pytest.approx((-10.0 * math.exp(-3.7 / 0.8) - 5.0) / 0.145, rel=0.05)
@@ -260,7 +260,7 @@ def test_front_end_residue_of_the_other_sign(tmp_path):
     write_front_end(tmp_path, residue=-0.24, kick=6.0)
     found, _ = bench.fit_front_end(tmp_path)
     assert found["reset_residue"] == pytest.approx(-0.24, rel=0.05)
-    assert found["release_kick_mv"] == pytest.approx(6.0, rel=0.05)
+    assert found["release_kick_mv"] == pytest.approx(6.0 * math.exp(-0.08 / 0.8), rel=0.05)
 
 
 def test_front_end_missing_file(tmp_path):
