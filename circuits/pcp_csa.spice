@@ -10,7 +10,7 @@ xld n2 vpg vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=2 nf=25 ad=7.25 as=7.83 pd=7
 xcl out vssa sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, the shaper's capacitor alone leaves the noise band open above 300 MHz
 
 * FEEDBACK AND RESET
-xcf in out sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ 5 fF, 32 mV for 160 aC
+xcf in out sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ 5.2 fF with its perimeter; 160 aC settles to 27 mV, about 21 mV by the frame's end
 xrs in rst out vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: at ss_cold a standard switch has 0.2 V of drive at the input's 0.76 V
 xdm in rst_b in vssa sky130_fd_pr__nfet_01v8_lvt w=0.98 l=0.175 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trimmed on the idle frame at tt and ff_hot
 

@@ -6,7 +6,7 @@ xrs out vssa vssa sky130_fd_pr__res_high_po w=0.35 l=14.5 $ 14 kohm, returns to 
 * CLAMP
 * Held with the CSA's reset, so the capacitor follows the CSA's return and the CR keeps nothing of the
 * last frame.
-xcl out clamp vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ placeholder size
-xcd out clamp_b out vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ placeholder size
+xcl out clamp vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ node within 0.3 mV of vssa 1 ns after a 200 aC hit's reset at tt, 1.3 mV at ss_cold
+xcd out clamp_b out vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half size; its width is not trimmed yet
 
 .ends pcp_shaper

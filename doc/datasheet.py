@@ -17,6 +17,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+from frames import COMMON, hit_phase, read_param  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
@@ -202,9 +204,9 @@ WORKERS = 3
 OFFSET_SAMPLES = 30
 LONE_CHARGES_AC = [100, 140, 160, 200, 250, 300]
 MODEL_CHARGES_AC = np.arange(50.0, 302.5, 2.5)
-THRESHOLD_MV = 4.2             # vth in benches/common.inc
+THRESHOLD_MV = read_param(COMMON, "vth") * 1e3
 NOISE_READ_HZ = 100e6
-HIT_STARTS_NS = [76, 91, 96, 101]   # lone hit and burst of benches/hits_pattern.inc
+HIT_STARTS_NS = [frame + hit_phase() * 1e9 for frame in (75, 90, 95, 100)]   # lone hit and burst of benches/hits_pattern.inc
 HIT_WIDTH_NS = 1.8
 
 
@@ -360,7 +362,7 @@ def plot_hits(work, path):
         for axes in (shaper_axes, hit_axes):
             axes.axvspan(start, start + HIT_WIDTH_NS, color="0.9", lw=0)
     shaper_axes.axhline(THRESHOLD_MV, color="k", ls="--", lw=0.8)
-    shaper_axes.text(107.8, THRESHOLD_MV + 0.8, "vth 4.2 mV", ha="right", fontsize=7)
+    shaper_axes.text(107.8, THRESHOLD_MV + 0.8, f"vth {THRESHOLD_MV:.1f} mV", ha="right", fontsize=7)
     shaper_axes.set_xlim(72, 108)
     shaper_axes.set_ylabel("shaper_out (mV)", fontsize=8)
     hit_axes.set_ylabel("hit (V)", fontsize=8)

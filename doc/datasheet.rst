@@ -93,7 +93,7 @@ Operating conditions
    * - Frame clock
      - 200 MHz, 50 % duty, edges of 100 ps
    * - Threshold vth
-     - 4.2 mV, half the lone-hit peak at typical
+     - 3.6 mV, half the lone-hit peak at typical
    * - Test voltage vtest
      - 53 mV for 160 aC
    * - Diode
@@ -115,17 +115,21 @@ Times are from the rising edge of ``clk``.
 
    * - Event
      - Time
-   * - CSA reset pulse
-     - ends 0.63 ns after the edge at tt, 0.46 ns at ff_hot and 0.92 ns at ss_cold (``phase``
-       bench at commit 7b99c6b, schematic, CSA as the load)
+   * - CSA reset and shaper clamp close
+     - 0.16 ns after the edge at tt, 0.13 ns at ff_hot and 0.22 ns at ss_cold (``phase`` bench at
+       commit 138de1f, schematic, with the CSA, shaper, discriminator and injector as loads)
+   * - CSA reset opens
+     - 1.20 ns at tt, 1.21 ns at ff_hot and 1.28 ns at ss_cold (the same runs)
+   * - Shaper clamp opens
+     - 1.29 ns at tt, 1.28 ns at ff_hot and 1.41 ns at ss_cold (the same runs)
    * - Injection edge
-     - 0.16 ns after the reset's fall at tt, 0.11 ns at ff_hot and 0.25 ns at ss_cold, in test
-       mode (the same runs)
+     - 1.62 ns at tt, 1.51 ns at ff_hot and 1.89 ns at ss_cold, in test mode (the same runs)
    * - Hit start, as the benches place it
-     - 1.0 ns
+     - 1.5 ns; a hit that starts while the clamp is closed loses the part of its charge that
+       arrives before the clamp opens
    * - ``hit`` rises
-     - 3.1 ns after a lone hit's start at tt, 2.6 ns at ff_hot and 3.8 ns at ss_cold (``hits`` in
-       the CI run at c590db3, extracted)
+     - 3.0 ns after a lone hit's start at tt, 2.8 ns at ff_hot and 3.4 ns at ss_cold (``hits`` at
+       commit 138de1f, extracted)
 
 After ``rst_n`` rises, and on each ``az_req`` seen while counting, the controller runs the
 auto-zero sequence. Counting stops a frame before any switch moves, and the CSA is held in reset
@@ -172,7 +176,7 @@ sequence, 0.39 % of the nominal refresh period of 10.24 us.
      - 0
 
 In test mode (``test_en`` high while counting) the phase generator steps the injection capacitor's
-far plate down by ``vtest`` once in every frame, shortly after the reset's fall, and the next reset
+far plate down by ``vtest`` once in every frame, after the shaper clamp opens, and the next reset
 returns it. The counter then counts one injection a frame. ``test_en`` is taken at a clock edge, so
 the first injection comes in the frame after it rises.
 
@@ -199,7 +203,7 @@ From the channel model (the note "Channel model", ``make trains``):
      - ss_cold
      - ff_hot
      - Source
-   * - Minimum detected charge, lone hit at 1.0 ns
+   * - Minimum detected charge, lone hit at the bench phase
      - 97.2 aC
      - 142.2 aC
      - 76.6 aC
@@ -230,8 +234,11 @@ From the channel model (the note "Channel model", ``make trains``):
      - below 600 /s
      - model, 0 counts in 5 ms
 
-These come from ``make trains`` at commit 565433d. A hit that starts late in a frame is drained by
-the next reset before it fires, which is why the random-phase efficiency is low.
+These come from ``make trains`` at commit 565433d, on the first frame (reset to about 0.6 ns, hit at
+1.0 ns, no shaper clamp), and have not been run again on the clamped frame. A hit that starts late
+in a frame is drained by the next reset before it fires, which is why the random-phase efficiency is
+low. The model's noise does not yet carry the reset's own sampled noise (design review, R18), so
+the noise count rate is short of the channel's.
 
 Curves
 ------

@@ -152,6 +152,34 @@ differs between the corners by more than 0.5 mV at the shaper for any one dummy,
 of the reset loop. The design review records the mismatch of the switch and its dummy as a further
 source (case R21), which no run has measured yet.
 
+The CSA's charge gain
+---------------------
+
+A lone 160 aC hit steps the CSA output by about 21 mV by the end of its frame, which reads as an
+effective feedback capacitance near 7.5 fF against the 5 fF drawn. A probe with the reset held open
+for 25 ns (a working copy, not kept, at tt) shows where it goes: the step settles to 27.1 mV, so the
+charge gain is 0.169 mV/aC and the effective capacitance 5.9 fF. The MIM capacitor is 5.2 fF with
+its perimeter, and the open-loop gain near 190 (the input moved 0.144 mV for the 27.1 mV output)
+adds (Cin + Cf)/A, about 0.5 fF. The rest of the shortfall inside a frame is the CSA's rise, about
+1.1 ns, which is unfinished when the next reset comes. The shaper's load does not enter: the same
+probe with the shaper's resistor taken out or the shaper removed settled within 0.1 mV of it. At
+ss_cold the settled step is 23.3 mV, with the MIM at its high corner.
+
+Rows of the first frame
+-----------------------
+
+Four project rows on the pending list were stated for the first frame's timing:
+
+- ``reset_end_ss`` is retired. Its 0.7 ns bound was the first plan's; the clamped frame ends the
+  reset at 1.28 ns at ss_cold by design, and the frame sum above holds it.
+- ``pedestal_ff_hot`` is restated as ``pedestal_ss_cold``. The idle pedestal is now -4.3 aC at
+  ff_hot and +17.0 aC at ss_cold, against the 6 aC that the hygiene row allows.
+- ``lone_delay_tt`` is retired. Its 2 ns bound was the first plan's; the frame sum leaves 3.3 ns
+  from the hit's start to 0.2 ns before the next edge, and the lone hit fires 3.03 ns after its
+  start at tt.
+- ``disc_burst_ss`` is restated for the clamped frame: the discriminator's time from the threshold
+  crossing to ``hit`` at ss_cold, against the 1.88 ns the frame leaves.
+
 Choosing the frame
 ------------------
 

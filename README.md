@@ -4,7 +4,8 @@ pollcountpixel is a counting pixel channel in SKY130 for the backscattered-elect
 scanning electron microscope. A charge-sensitive amplifier (CSA) integrates each hit of 160 aC from
 a PIN diode and is reset at the start of every 5 ns frame. A CR shaper turns the CSA step into a
 pulse, a continuous-time discriminator with closed-loop input offset storage compares it with the
-threshold `vth`, and its output clocks a 12-bit ripple counter. In test mode a 3 fF capacitor at the
+threshold `vth`, and its output clocks a 12-bit ripple counter. A clamp holds the shaper output at
+vssa through each reset, so a frame keeps nothing of the one before it. In test mode a 3 fF capacitor at the
 CSA input steps the test voltage `vtest` once a frame, so a wafer tester can count injections.
 
 ```
@@ -15,7 +16,7 @@ CSA input steps the test voltage `vtest` once a frame, so a wafer tester can cou
    inject --^  ^ rst                          ^ vth  ^ az phases, vb             ^ clk rst_n test_en az_req
    (Cinj)      |                              |      |
           +---------------------------------------------------------------+
-          | pcp_phase: reset pulse, injection edge, switch drivers        |<-- clk, controller phases
+          | pcp_phase: reset and clamp pulses, injection edge, drivers    |<-- clk, controller phases
           | pcp_bias: constant-gm reference with start-up, baseline vb    |
           +---------------------------------------------------------------+
 ```
@@ -37,12 +38,12 @@ integrator would read it.
 
 | Cell | File | Contents |
 |---|---|---|
-| pcp_csa | `circuits/pcp_csa.spice` | cascoded NMOS-input stage at 100 uA, PMOS cascode load, 5 fF MIM feedback, reset switch with dummy |
-| pcp_shaper | `circuits/pcp_shaper.spice` | 110 fF MIM in series, 14 kohm res_high_po to vssa |
+| pcp_csa | `circuits/pcp_csa.spice` | cascoded NMOS-input stage at 100 uA, PMOS cascode load, 5 fF MIM feedback, lvt reset switch with an input-side dummy |
+| pcp_shaper | `circuits/pcp_shaper.spice` | 110 fF MIM in series, 14 kohm res_high_po to vssa, clamp to vssa with its dummy |
 | pcp_disc_core | `circuits/pcp_disc_core.spice`, `layout/pcp_disc_core.py` | two 1 pF IOS capacitors with T-switches and outer-plate switches, A1's input pair, cascodes and loads; drawn |
 | pcp_disc | `circuits/pcp_disc.spice` | the core, A1's tail and CMFB, A2, decision inverters, hit gating |
 | pcp_inject | `circuits/pcp_inject.spice` | 3 fF MIM and its switches |
-| pcp_phase | `circuits/pcp_phase.spice` | reset one-shot, injection edge, non-overlapping switch phases and drivers |
+| pcp_phase | `circuits/pcp_phase.spice` | one-shot from an RC delay on the clock, reset and clamp pulses, injection edge, non-overlapping auto-zero phases and drivers |
 | pcp_bias | `circuits/pcp_bias.spice` | constant-gm reference with start-up, baseline replica powered during auto-zero, 2.3 pF on vb |
 | pcp_ctrl | `rtl/pcp_ctrl.sv` | reset and auto-zero sequence, injection enable, clock-gated 12-bit ripple counter |
 | pcp_channel | `circuits/pcp_channel.spice` | the channel, with wire-load estimates |
@@ -56,12 +57,29 @@ integrator would read it.
 | rst_n | input | reset, low for at least 200 ns after the bias has settled |
 | test_en | input | test mode: one injection a frame |
 | az_req | input | refresh request, a pulse at least every 20 us |
-| vth | input | threshold above the baseline, referred to vssa (4.2 mV) |
+| vth | input | threshold above the baseline, referred to vssa (3.6 mV) |
 | vtest | input | injection step (53 mV for 160 aC) |
 | count_0 to count_11 | output | hit count |
 | hit | output | discriminator output |
 | vdda, vssa | supply | analog 1.8 V |
 | vddd, vssd | supply | digital 1.8 V |
+
+## Frame timing
+
+Times after `clk` rises through half supply, from `signoff sim signoff/channel.toml phase --corner C`
+at commit 138de1f (schematic, with the CSA, shaper, discriminator and injector as loads). The frame
+is closed as one sum at ss_cold in the note "Frame hygiene", section "The frame at ss_cold".
+
+| Event | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| reset switch and shaper clamp close (`rst` rises) | 0.16 ns | 0.22 ns | 0.13 ns |
+| reset switch opens (`rst` falls) | 1.20 ns | 1.28 ns | 1.21 ns |
+| clamp opens (`clamp` falls) | 1.29 ns | 1.41 ns | 1.28 ns |
+| injection edge (`inj` rises, test mode) | 1.62 ns | 1.89 ns | 1.51 ns |
+| hit starts (bench phase, `hit_phase` in `benches/common.inc`) | 1.5 ns | 1.5 ns | 1.5 ns |
+
+The reset's width follows the clock's period and duty cycle, because the one-shot's delay node does
+not settle within a frame. While `csa_hold` is high the reset and the clamp are held closed.
 
 ## Results
 
