@@ -24,7 +24,7 @@ module tb_model;
 
   // RUN SETTINGS
   real    charge_ac  = 160.0;
-  real    phase_ns   = 1.4;     // hit start after the clock edge
+  real    phase_ns   = 1.5;     // hit start after the clock edge
   real    occupancy  = 0.0;     // share of frames with at least one hit
   integer frames     = 20;
   integer random_phase = 0;
