@@ -10,7 +10,6 @@ import concurrent.futures
 import csv
 import math
 import re
-import subprocess
 import sys
 import tempfile
 import textwrap
@@ -20,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
+from bench import compile_model, run_model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -194,22 +194,11 @@ def hits_meet(hits, idle_fires, phase_ns):
 
 # MODEL RUNS
 
-def compile_model(work):
-    binary = Path(work) / "model.vvp"
-    status = subprocess.run(["iverilog", "-g2012", "-o", str(binary),
-                             str(ROOT / "model/pcp_channel_model.sv"), str(ROOT / "model/tb_model.sv")])
-    if status.returncode != 0:
-        raise fit.FitError("the model does not compile")
-    return binary
-
-
 def run_hit_frames(binary, parameters, phase_ns):
-    arguments = [f"+{name}={value:.9g}" for name, value in parameters.items()]
-    arguments += ["+hit_frames", "+trace=1", f"+phase_ns={phase_ns:.6g}"]
-    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise fit.FitError(f"the model run stopped: {result.stderr.strip()}")
-    hits, idle_fires, time, shaper = parse_hit_frames(result.stdout)
+    # The sweep's phase replaces any phase that the fitted parameters carry, since Icarus reads the
+    # first of two plusargs of one name.
+    output = run_model(binary, dict(parameters, phase_ns=phase_ns), ["+hit_frames", "+trace=1"])
+    hits, idle_fires, time, shaper = parse_hit_frames(output)
 
     # The testbench's own peak checks the window that the trace is read over.
     for name, hit in hits.items():
@@ -419,7 +408,7 @@ def main():
     for choice in grid:
         choice["csa_rise_tt_ns"] = fitted["tt"]["csa_rise_ns"] * choice["rise_factor"]
     with tempfile.TemporaryDirectory() as work:
-        binary = compile_model(work)
+        binary = compile_model(Path(work))
         with concurrent.futures.ThreadPoolExecutor(options.workers) as pool:
             rows = list(pool.map(lambda choice: evaluate(binary, fitted, choice), grid))
 
