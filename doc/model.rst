@@ -26,7 +26,8 @@ the step. Units are ns, mV and aC.
   diode-connected stage settles.
 - Release dip. As the switch opens, the CSA output dips by ``release_kick_mv`` and recovers with
   ``release_tau_ns`` while the dummy takes the switch's charge back. The dip appears at the output
-  directly, because it is faster than the CSA's closed-loop rise.
+  directly, because it is faster than the CSA's closed-loop rise. With a clamp the dip starts as
+  the clamp opens, at what is left of it then, because the clamp holds the shaper through the rest.
 - Shaper. A CR high-pass: the output is ``shaper_gain * (v_csa - v_c)``, and the capacitor's
   voltage ``v_c`` follows the CSA output with ``shaper_tau_ns``. The gain below one is the
   divider of the 110 fF capacitor with the discriminator's input.
@@ -60,14 +61,20 @@ drawing:
      - Fit
    * - csa_gain_mv_per_ac, csa_rise_ns
      - ``benches/model_frontend.sp``: CSA, shaper, injector, phase generator and the
-       discriminator as the load, a 160 aC hit at 1.0 ns into a frame
+       discriminator as the load, a 160 aC hit at the bench's hit phase into a frame
      - least squares of the CSA output, less the idle frame before it
    * - shaper_gain, shaper_tau_ns
      - the same run
      - least squares of the shaper output, given the CSA output
-   * - reset_ns, reset_residue, pedestal_ac, release_kick_mv, release_tau_ns, inject_ac
+   * - reset_ns, clamp_ns, reset_tau_ns, reset_residue, pedestal_ac, release_kick_mv,
+       release_tau_ns, inject_ac
      - the same run: an idle frame, the frame after the hit, an injection frame
-     - reset fall, levels against the idle frame, an exponential fit of the dip, a step fit
+     - reset and clamp falls, the tail of the CSA output's settling in the reset after the hit,
+       levels against the idle frame, an exponential fit of the dip from the clamp's release, a
+       step fit
+   * - phase_ns
+     - ``benches/common.inc``
+     - the benches' hit phase, passed to the testbench
    * - noise_rms_mv, noise_rise_ns, noise_fall_ns
      - ``benches/noise.sp``
      - rms from 1 MHz to 10 GHz, and a CR-RC shape fitted to the density
@@ -82,9 +89,8 @@ drawing:
 The CR-RC shape of the noise density is the same with its two time constants swapped, up to its
 scale, so the fit gives the pair, shorter first. The generated noise is the same either way.
 
-``clamp_ns`` and ``reset_tau_ns`` describe a frame with the shaper clamp and are not fitted. Both
-default to 0, and with both at 0 the model is the channel as the model bench fits it, without a
-clamp and with the reset's closed-loop return.
+``clamp_ns`` and ``reset_tau_ns`` default to 0, and with both at 0 the model is the first frame,
+without a clamp and with the reset's closed-loop return; the logic's testbench runs it so.
 
 The fits and the searches are in ``model/fit.py`` and are tested in
 ``tests/test_model_fit.py``.
@@ -92,12 +98,18 @@ The fits and the searches are in ``model/fit.py`` and are tested in
 Agreement with the transistors
 ------------------------------
 
-The main figure is the minimum detected charge: the least charge of a lone hit, starting 1.0 ns
-into the third counting frame after the auto-zero, that makes ``hit`` rise before that frame ends.
+The main figure is the minimum detected charge: the least charge of a lone hit, starting at the
+hit phase (1.5 ns) into the third counting frame after the auto-zero, that makes ``hit`` rise before that frame ends.
 The model bench finds it by bisection on the model, with its noise off (transistor transients are
 noiseless), to 0.5 aC. It then finds it by bisection on the whole channel, with the discriminator
 core extracted, in ``benches/model_lone.sp`` from 40 to 160 aC to 2 aC, and prints
 ``qmin_error_pct``. The row ``model_qmin`` holds it within 15 % at typical.
+
+On the clamped frame the model bench reads 115.5 aC on the model against 123.4 aC on the
+transistors at tt, -6.4 % (``signoff sim signoff/channel.toml model --corner tt`` at commit
+db8c274, extracted core). The hit at 1.5 ns makes the bound a matter of time as well as of charge:
+a small hit crosses the threshold late and must still fire before the frame ends. The figures
+below are from the first frame.
 
 Model bench runs of ``make trains`` at commit 565433d, the transistors' figure on the channel
 with its discriminator core extracted:
