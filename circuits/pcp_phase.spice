@@ -19,9 +19,11 @@ xcdelay delay vssa sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 5 fF, above the sens
 * sense is set high while the clock is low. With the clock high the sink pulls it down once the hvt
 * pfet can no longer carry the sink's current, and xsnap completes the fall. At the slow, cold corner
 * the hvt threshold is larger and the supply lower, which cancels the slower RC and logic.
+* The clock switch stays below the sink. Above it, the sink's node would rest at ground and take a
+* share of sense at every edge, which ends the reset far too early at ss_cold.
 xpre sense clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsense sense delay vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, so its threshold carries the corner trend
-xsink sense vbn_local sink vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the reset width: 2 um more ends it about 0.11 ns sooner
+xsink sense vbn_local sink vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the reset width: 1 um less ends it about 0.1 ns later
 xsnap sense sense_b sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsinkon sink clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsbp sense_b sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -29,9 +31,9 @@ xsbn sense_b sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 
 * PULSE
 * start = !((clk & sense) | csa_hold) is low from the clock edge until sense falls
-xap1 ap clk vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ series pull-up, so start rises in about 0.1 ns
-xap2 ap sense vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xap1
-xap3 start csa_hold ap vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xap1
+xap3 ap csa_hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ wide and next to the supply, so ap stays at vdda and start rises through one device
+xap1 start clk ap vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xap2 start sense ap vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2 ps=2 $ wider than minimum, which ends the reset about 35 ps sooner at tt
 xan1 start clk an vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ starts the reset at the clock edge
 xan2 an sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xan3 start csa_hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -43,44 +45,41 @@ xtn tap start vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * RESET DRIVERS
 * rst rises fast at the clock edge and falls through a resistor, so the channel charge leaves while
 * the switch still conducts. rst_b is the mirror image from the tap.
-xrp rst start vdda vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2 ps=2 $ rises in about 60 ps
+xrp rst start vdda vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2 ps=2 $ a narrower pull-up leaves more residue after a large hit
 xrn rst_pull start vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrr rst_pull rst vssa sky130_fd_pr__res_high_po w=0.35 l=13 $ about 200 ps fall at tt
-xqp rst_b_pull tap vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ wide, so the resistor alone shapes the rise
-xqr rst_b_pull rst_b vssa sky130_fd_pr__res_high_po w=0.35 l=6 $ rst_b crosses half supply with rst
+xrr rst_pull rst vssa sky130_fd_pr__res_high_po w=0.35 l=15 $ about 185 ps fall at tt
+xqp rst_b_pull tap vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ rst_b crosses half supply with rst
+xqr rst_b_pull rst_b vssa sky130_fd_pr__res_high_po w=0.35 l=5 $ balances the release against rst: longer lowers the excursion at ff_hot and raises it at ss_cold
 xqn rst_b tap vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CLAMP DRIVERS
 * The clamp closes with the reset, and its pull-down waits for rst_b to pass an lvt threshold, so it
-* can only open after the reset. clamp_b waits for rst to leave the supply in the same way.
-xcp clamp start vdda vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2 ps=2 $ as xrp
-xcn1 clamp_stack start vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcn2 clamp_pull rst_b clamp_stack vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ lvt and wide, to open soon after rst_b rises
-xcr clamp_pull clamp vssa sky130_fd_pr__res_high_po w=0.35 l=8 $ fall time
-xkp1 clamp_b_stack tap vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xqp
-xkp2 clamp_b_pull rst clamp_b_stack vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xqp
-xkr clamp_b_pull clamp_b vssa sky130_fd_pr__res_high_po w=0.35 l=10 $ clamp_b crosses half supply with clamp
+* can only open after the reset. clamp_b waits for the reset's pull-down to turn on. Its gate is
+* rst_pull rather than rst, because rst is slow and clamp_b would then cross half supply late.
+xcp clamp start vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcr clamp clamp_pull vssa sky130_fd_pr__res_high_po w=0.35 l=8 $ fall time
+xcn1 clamp_pull start clamp_stack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcn2 clamp_stack rst_b vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, to open soon after rst_b rises
+xkp1 clamp_b_stack tap vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkp2 clamp_b_pull rst_pull clamp_b_stack vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkr clamp_b_pull clamp_b vssa sky130_fd_pr__res_high_po w=0.35 l=2 $ clamp_b crosses half supply with clamp
 xkn clamp_b tap vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INJECTION EDGE
-* inj_b = !((clamp_b & inj_en) | inj) falls as clamp_b rises and stays low while inj is high.
-* inj = !(clamp | !inj_en | inj_b) rises once inj_b is low and clamp has fallen through the weak
-* stack's threshold, well below half supply. At the next edge inj falls with clamp, and inj_b rises
-* only after that, so the pair never overlaps.
-xgp inj_en_b inj_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgn inj_en_b inj_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbp1 bp clamp_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* inj_b = !((start & inj_en) | inj) falls with start and stays low while inj is high.
+* inj is pulled down by the tap or by inj_b, and pulled up once inj_b is low and clamp has fallen
+* through the pfet's threshold. At the next edge the tap pulls inj down and inj_b rises only after
+* that, so the pair never overlaps. No gate of the pair sees the slow clamp_b edge.
+xbp1 bp start vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbp2 bp inj_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbp3 inj_b inj bp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbn1 inj_b clamp_b bn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn1 inj_b start bn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbn2 bn inj_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbn3 inj_b inj vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xjp1 jp1 inj_en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xjp2 jp2 inj_b jp1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xjp3 inj clamp jp2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xjn1 inj clamp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xjp1 jp inj_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xjp2 inj clamp jp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xjn1 inj tap vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xjn2 inj inj_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xjn3 inj inj_en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * AUTO-ZERO PHASES
 xfb az_fb_in azf azf_b vdda vssa pcp_phase_nonoverlap
