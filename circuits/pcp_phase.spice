@@ -66,20 +66,26 @@ xkr clamp_b_pull clamp_b vssa sky130_fd_pr__res_high_po w=0.35 l=2 $ clamp_b cro
 xkn clamp_b tap vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INJECTION EDGE
-* inj_b = !((start & inj_en) | inj) falls with start and stays low while inj is high.
-* inj is pulled down by the tap or by inj_b, and pulled up once inj_b is low and clamp has fallen
-* through the pfet's threshold. At the next edge the tap pulls inj down and inj_b rises only after
-* that, so the pair never overlaps. No gate of the pair sees the slow clamp_b edge.
-xbp1 bp start vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* inj_b = !((clamp_b & inj_en) | inj) falls as clamp_b rises and stays low while inj is high.
+* inj = !(clamp | !inj_en | inj_b) rises once inj_b is low and clamp has fallen through the weak
+* stack's threshold, well below half supply. At the next edge inj falls with clamp, and inj_b rises
+* only after that, so the pair never overlaps. Both wait for the clamp's complement, because a pair
+* driven from the reset's own start switched the vtest side while the reset switch still conducted
+* and lost a quarter of the injected charge at ff_hot.
+xgp inj_en_b inj_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgn inj_en_b inj_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp1 bp clamp_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbp2 bp inj_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbp3 inj_b inj bp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbn1 inj_b start bn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn1 inj_b clamp_b bn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbn2 bn inj_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbn3 inj_b inj vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xjp1 jp inj_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xjp2 inj clamp jp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xjn1 inj tap vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xjp1 jp1 inj_en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xjp2 jp2 inj_b jp1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xjp3 inj clamp jp2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xjn1 inj clamp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xjn2 inj inj_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xjn3 inj inj_en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * AUTO-ZERO PHASES
 xfb az_fb_in azf azf_b vdda vssa pcp_phase_nonoverlap
