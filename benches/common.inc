@@ -5,7 +5,7 @@
 .param hit_phase=1.5n
 
 * threshold above the baseline, referred to vssa
-.param vth=3.6m
+.param vth=3.8m
 
 * test step on the injection capacitor
 .param vtest=53m
