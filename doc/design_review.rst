@@ -350,7 +350,7 @@ discriminator core, unless a row says otherwise.
        With the clamp held past the release, an output-side dummy made the idle frame worse (+2.4
        to +5 mV at tt), so it was left out (note "Frame hygiene", attempts 1 to 3).
      - ``frame_hygiene`` after an idle frame: +0.94, +1.18 and -0.35 mV; ``charge``: idle pedestal
-       +7.4, +17.0 and -4.3 aC. Still missed; ``frame_hygiene`` and ``pedestal_ss_cold`` in the
+       +7.4, +17.0 and -4.3 aC. Still missed; ``frame_hygiene`` and ``pedestal_idle`` in the
        pending list.
    * - R20
      - The clamp opens 0.07 to 0.13 ns after the reset, so whatever the release leaves on the CSA

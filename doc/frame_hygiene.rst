@@ -172,7 +172,7 @@ Four project rows on the pending list were stated for the first frame's timing:
 
 - ``reset_end_ss`` is retired. Its 0.7 ns bound was the first plan's; the clamped frame ends the
   reset at 1.28 ns at ss_cold by design, and the frame sum above holds it.
-- ``pedestal_ff_hot`` is restated as ``pedestal_ss_cold``. The idle pedestal is now -4.3 aC at
+- ``pedestal_ff_hot`` is restated as ``pedestal_idle``. The idle pedestal is now -4.3 aC at
   ff_hot and +17.0 aC at ss_cold, against the 6 aC that the hygiene row allows.
 - ``lone_delay_tt`` is retired. Its 2 ns bound was the first plan's; the frame sum leaves 3.3 ns
   from the hit's start to 0.2 ns before the next edge, and the lone hit fires 3.03 ns after its
