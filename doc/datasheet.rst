@@ -93,7 +93,7 @@ Operating conditions
    * - Frame clock
      - 200 MHz, 50 % duty, edges of 100 ps
    * - Threshold vth
-     - 3.6 mV, half the lone-hit peak at typical
+     - 3.8 mV, half the lone-hit peak at typical
    * - Test voltage vtest
      - 53 mV for 160 aC
    * - Diode
@@ -116,20 +116,21 @@ Times are from the rising edge of ``clk``.
    * - Event
      - Time
    * - CSA reset and shaper clamp close
-     - 0.16 ns after the edge at tt, 0.13 ns at ff_hot and 0.22 ns at ss_cold (``phase`` bench at
-       commit 138de1f, schematic, with the CSA, shaper, discriminator and injector as loads)
+     - 0.12 ns after the edge at tt, 0.10 ns at ff_hot and 0.17 ns at ss_cold (``phase`` bench in
+       the CI run at commit 68a1dc3, schematic, with the CSA, shaper, discriminator and injector as
+       loads)
    * - CSA reset opens
-     - 1.20 ns at tt, 1.21 ns at ff_hot and 1.28 ns at ss_cold (the same runs)
+     - 1.18 ns at tt, 1.19 ns at ff_hot and 1.27 ns at ss_cold (the same run)
    * - Shaper clamp opens
-     - 1.29 ns at tt, 1.28 ns at ff_hot and 1.41 ns at ss_cold (the same runs)
+     - 1.26 ns at tt, 1.25 ns at ff_hot and 1.39 ns at ss_cold (the same run)
    * - Injection edge
-     - 1.62 ns at tt, 1.51 ns at ff_hot and 1.89 ns at ss_cold, in test mode (the same runs)
+     - 1.60 ns at tt, 1.48 ns at ff_hot and 1.92 ns at ss_cold, in test mode (the same run)
    * - Hit start, as the benches place it
      - 1.5 ns; a hit that starts while the clamp is closed loses the part of its charge that
        arrives before the clamp opens
    * - ``hit`` rises
-     - 3.0 ns after a lone hit's start at tt, 2.8 ns at ff_hot and 3.4 ns at ss_cold (``hits`` at
-       commit 138de1f, extracted)
+     - 3.0 ns after a lone hit's start at tt, 2.75 ns at ff_hot and 3.35 ns at ss_cold (``hits`` in
+       the same run, extracted)
 
 After ``rst_n`` rises, and on each ``az_req`` seen while counting, the controller runs the
 auto-zero sequence. Counting stops a frame before any switch moves, and the CSA is held in reset
@@ -243,7 +244,9 @@ the noise count rate is short of the channel's.
 Curves
 ------
 
-The plots come from ``make datasheet`` at commit 97505e4, which runs each bench named below into
+The plots come from ``make datasheet`` at commit 97505e4, on the first frame (reset to about
+0.6 ns, hit at 1.0 ns, no shaper clamp), and have not been drawn again on the clamped frame; the
+figures below describe them as drawn. ``make datasheet`` runs each bench named below into
 ``build/datasheet``.
 
 .. image:: datasheet_hits.png

@@ -295,8 +295,8 @@ R15 to R19 are the cases found in the second revision of the plan. The clamped f
 that revision in three points (an lvt reset switch, no output-side dummy, and the hit at 1.5 ns with
 the reset to 1.28 ns at ss_cold); a fresh review of the changed plan, given only the specification
 and the plan, found R20 to R22. The covering runs are ``signoff sim signoff/channel.toml BENCH
---corner C`` at commit 138de1f, schematic front end and phase generator with the extracted
-discriminator core, unless a row says otherwise.
+--corner C`` in the CI run at commit 68a1dc3, schematic front end and phase generator with the
+extracted discriminator core, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -315,17 +315,18 @@ discriminator core, unless a row says otherwise.
      - The clamp closes with the reset at the clock edge and opens after it, from the same one-shot
        chain (``pcp_phase``), so the shaper capacitor charges from the diode-connected CSA.
      - ``frame_hygiene`` at every corner: the idle frames after a hit and after 200 aC are within
-       0.6 mV of rest (11.7 to 15.9 mV on the first frame). ``burst_hits`` met at tt and ff_hot.
+       1.5 mV of rest (11.7 to 15.9 mV on the first frame). ``burst_hits`` and ``inject_count`` met
+       at every corner.
    * - R16
      - Six loaded tau_r do not fit before a 1.2 ns hit at ss_cold, and a shortened reset leaves
        residue that grows from frame to frame.
      - serious
      - The frame is one sum at ss_cold (note "Frame hygiene", section "The frame at ss_cold"). The
-       reset ends at 1.28 ns there, the clamp at 1.41 ns, and the hit starts at 1.5 ns; the
-       discriminator must give back about 0.3 ns at ss_cold.
-     - ``phase`` at every corner: reset end 1.20, 1.28 and 1.21 ns, spread 7 %. Project row
-       ``reset_residue``: 1.91, 1.77 and 0.63 mV against 1.2 mV, still missed at tt and ss_cold.
-       ``hits`` at ss_cold: the third burst hit fires 3.60 ns after its start, past the edge.
+       reset ends at 1.27 ns there, the clamp at 1.39 ns, and the hit starts at 1.5 ns; the
+       discriminator must give back about 0.2 ns at ss_cold.
+     - ``phase`` at every corner: reset end 1.18, 1.27 and 1.19 ns, spread 7 %. Project row
+       ``reset_residue``: 1.59, 1.07 and 0.54 mV against 1.2 mV, still missed at tt. ``hits`` at
+       ss_cold: the third burst hit fires 3.48 ns after its start, 0.02 ns before the edge.
    * - R17
      - A common-source second stage with a current-source load is slower than the present A2, and a
        class-A stage slews the inner plate too slowly for the first auto-zero.
@@ -349,11 +350,11 @@ discriminator core, unless a row says otherwise.
      - The input-side dummy trimmed on the idle frame at tt and ff_hot (0.98 um by 0.175 um, lvt).
        With the clamp held past the release, an output-side dummy made the idle frame worse (+2.4
        to +5 mV at tt), so it was left out (note "Frame hygiene", attempts 1 to 3).
-     - ``frame_hygiene`` after an idle frame: +0.94, +1.18 and -0.35 mV; ``charge``: idle pedestal
-       +7.4, +17.0 and -4.3 aC. Still missed; ``frame_hygiene`` and ``pedestal_idle`` in the
+     - ``frame_hygiene`` after an idle frame: +0.53, -1.35 and -0.67 mV; ``charge``: idle pedestal
+       +11.8, +25.2 and +8.3 aC. Still missed; ``frame_hygiene`` and ``pedestal_idle`` in the
        pending list.
    * - R20
-     - The clamp opens 0.07 to 0.13 ns after the reset, so whatever the release leaves on the CSA
+     - The clamp opens 0.06 to 0.12 ns after the reset, so whatever the release leaves on the CSA
        input reaches the shaper almost whole (R18 and R21 are two such charges).
      - serious
      - None in this revision: a clamp held until the CSA has answered the release would cover the

@@ -5,7 +5,7 @@ Every frame starts with the CSA reset and the shaper clamp. At the clock edge th
 closes across the feedback capacitor and a small switch clamps the shaper output to vssa, its rest
 level. While both are closed the CSA settles as a diode-connected stage and the shaper capacitor
 follows its output, so neither the CSA's return step nor the CR's memory of the last frame reaches
-the discriminator. The reset opens about 1.2 ns after the edge, the clamp opens 0.07 to 0.13 ns
+the discriminator. The reset opens about 1.2 ns after the edge, the clamp opens 0.06 to 0.12 ns
 later, the injection edge follows the clamp, and the hit's phase is 1.5 ns. One one-shot chain in
 ``pcp_phase`` makes the reset, the clamp and the injection edge, so their order is fixed.
 
@@ -28,8 +28,8 @@ The ``charge`` bench prints the reset pedestal of an idle frame and of the idle 
 Present figures
 ---------------
 
-Schematic front end and phase generator with the extracted discriminator core, ``signoff sim
-signoff/channel.toml frame_hygiene --corner C`` and ``charge`` at commit 138de1f.
+Schematic front end and phase generator with the extracted discriminator core, from the CI run at
+commit 68a1dc3 (``frame_hygiene`` and ``charge``).
 
 .. list-table::
    :header-rows: 1
@@ -44,43 +44,42 @@ signoff/channel.toml frame_hygiene --corner C`` and ``charge`` at commit 138de1f
      - Idle pedestal
      - Pedestal after 200 aC
    * - tt
-     - +0.94 mV
-     - +0.59 mV
-     - +0.58 mV
-     - -0.59 mV
-     - -1.91 mV
-     - 0.11 ns
-     - +7.4 aC
-     - -5.0 aC
+     - +0.53 mV
+     - -0.27 mV
+     - -0.25 mV
+     - -0.34 mV
+     - -1.59 mV
+     - 0.10 ns
+     - +11.8 aC
+     - +2.1 aC
    * - ss_cold
-     - +1.18 mV
-     - +0.80 mV
-     - +1.06 mV
-     - +0.69 mV
-     - -1.77 mV
+     - -1.35 mV
+     - -1.50 mV
+     - +1.33 mV
+     - -1.50 mV
+     - -1.07 mV
      - 0.12 ns
-     - +17.0 aC
-     - +5.7 aC
+     - +25.2 aC
+     - +17.4 aC
    * - ff_hot
-     - -0.35 mV
-     - -0.57 mV
-     - -0.51 mV
-     - -0.62 mV
-     - -0.63 mV
-     - 0.12 ns
-     - -4.3 aC
-     - -8.0 aC
+     - -0.67 mV
+     - -0.82 mV
+     - -0.76 mV
+     - -0.85 mV
+     - -0.54 mV
+     - 0.11 ns
+     - +8.3 aC
+     - +4.6 aC
 
-The first frame's figures were 11.7 to 15.9 mV. The memory of the last frame is now below the
-reset's own release: the idle frame after an idle frame is the largest at tt and ss_cold. Both
-rows are still missed and stay on the pending list, ``frame_hygiene`` at every corner and
-``reset_residue`` at tt and ss_cold.
+The first frame's figures were 11.7 to 15.9 mV. The memory of the last frame is now about as large
+as the reset's own release, which the idle frame after an idle frame shows alone. ``frame_hygiene``
+is still missed at every corner and ``reset_residue`` at tt, and both stay on the pending list.
 
 The frame at ss_cold
 --------------------
 
 The frame was closed as one sum at ss_cold from measured figures (``phase``, ``frame_hygiene`` and
-``hits`` at ss_cold, commit 138de1f, schematic with the extracted core):
+``hits`` at ss_cold in the CI run at commit 68a1dc3, schematic with the extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -89,38 +88,38 @@ The frame was closed as one sum at ss_cold from measured figures (``phase``, ``f
      - From the edge
      - Length
    * - Reset switch closes (rst through half supply)
-     - 0.22 ns
-     - 0.22 ns
-   * - Reset conducts: 8.8 loaded tau_r of 0.12 ns
-     - 1.28 ns
-     - 1.06 ns
+     - 0.17 ns
+     - 0.17 ns
+   * - Reset conducts: about 9.5 loaded tau_r of 0.115 ns
+     - 1.27 ns
+     - 1.10 ns
    * - Clamp opens
-     - 1.41 ns
-     - 0.13 ns
+     - 1.39 ns
+     - 0.12 ns
    * - Margin to the hit
      - 1.50 ns
-     - 0.09 ns
+     - 0.11 ns
    * - Hit to the shaper's threshold crossing, third burst hit
-     - 2.92 ns
-     - 1.42 ns
+     - 2.81 ns
+     - 1.31 ns
    * - Left to the discriminator
      - 4.80 ns
-     - 1.88 ns
+     - 1.99 ns
    * - Before the next edge
      - 5.00 ns
      - 0.20 ns
 
-The discriminator takes 2.14 ns (lone hit) to 2.18 ns (third burst hit) at ss_cold, so the third
-burst hit fires 3.60 ns after its start, 0.10 ns past the next edge, and ``burst_hits`` and
-``idle_frames`` miss there. The discriminator must give back about 0.3 ns at ss_cold at about
-3.4 mV of overdrive. At tt the crossing comes 1.37 to 1.48 ns after the hit's start and the
-discriminator takes 1.67 to 1.69 ns, so every hit fires 3.03 to 3.17 ns after its start; at ff_hot
-2.78 to 2.86 ns.
+The discriminator takes 2.16 to 2.17 ns at ss_cold, so the third burst hit fires 3.48 ns after its
+start, 0.02 ns before the next edge. ``burst_hits`` and ``idle_frames`` are met there, but without
+the 0.2 ns the sum keeps, and the discriminator must give back about 0.2 ns at ss_cold at about
+3.5 mV of overdrive. At tt the crossing comes 1.33 to 1.47 ns after the hit's start and the
+discriminator takes 1.68 to 1.70 ns, so every hit fires 3.00 to 3.17 ns after its start; at ff_hot
+2.75 to 2.78 ns.
 
 The reset's tail is slower than its start. The fitted tau_r is the slowest part of the settling,
-and the residue after a 200 aC hit still reads 1.8 to 1.9 mV at the CSA output at tt and ss_cold
-after about nine of them. A residue of 0.07 mV on the input, 0.2 % of the hit's step at the input,
-is enough for that. A longer reset would push the clamp past the hit's phase at ss_cold.
+and the residue after a 200 aC hit still reads 1.6 mV at the CSA output at tt after about ten of
+them. A residue of 0.06 mV on the input, about 0.2 % of the hit's step at the input, is enough for
+that. A longer reset would push the clamp past the hit's phase at ss_cold.
 
 Attempts on the clamped frame
 -----------------------------
@@ -144,8 +143,10 @@ kept; attempt 3 is the product.
    dummy that cancels them carries more charge.
 #. An lvt switch and an lvt input-side dummy (0.98 um by 0.175 um, trimmed on the idle frame at tt
    and ff_hot, where 0.95 and 1.0 um gave +2.3 and -1.1 mV at tt), no output-side dummy and the hit
-   at 1.5 ns: the figures above. ss_cold no longer follows the dummy's width, and its excursion
-   is the pedestal of the release, +17 aC.
+   at 1.5 ns: 0.94, 1.18 and 0.62 mV, and 1.91, 1.77 and 0.63 mV after 200 aC (commit 138de1f).
+   The phase generator's later cut in current, with faster edges at the start of the reset, moved
+   them to the figures above. ss_cold no longer follows the dummy's width, and its excursion is
+   the pedestal of the release.
 
 Both rows stay missed after these three attempts. What is left is the reset's release charge, which
 differs between the corners by more than 0.5 mV at the shaper for any one dummy, and the slow tail
@@ -172,13 +173,13 @@ Four project rows on the pending list were stated for the first frame's timing:
 
 - ``reset_end_ss`` is retired. Its 0.7 ns bound was the first plan's; the clamped frame ends the
   reset at 1.28 ns at ss_cold by design, and the frame sum above holds it.
-- ``pedestal_ff_hot`` is restated as ``pedestal_idle``. The idle pedestal is now -4.3 aC at
-  ff_hot and +17.0 aC at ss_cold, against the 6 aC that the hygiene row allows.
+- ``pedestal_ff_hot`` is restated as ``pedestal_idle``. The idle pedestal is now +11.8 aC at tt,
+  +25.2 aC at ss_cold and +8.3 aC at ff_hot, against the 6 aC that the hygiene row allows.
 - ``lone_delay_tt`` is retired. Its 2 ns bound was the first plan's; the frame sum leaves 3.3 ns
-  from the hit's start to 0.2 ns before the next edge, and the lone hit fires 3.03 ns after its
+  from the hit's start to 0.2 ns before the next edge, and the lone hit fires 3.00 ns after its
   start at tt.
 - ``disc_burst_ss`` is restated for the clamped frame: the discriminator's time from the threshold
-  crossing to ``hit`` at ss_cold, against the 1.88 ns the frame leaves.
+  crossing to ``hit`` at ss_cold, against the 1.99 ns the frame leaves.
 
 Choosing the frame
 ------------------

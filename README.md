@@ -57,7 +57,7 @@ integrator would read it.
 | rst_n | input | reset, low for at least 200 ns after the bias has settled |
 | test_en | input | test mode: one injection a frame |
 | az_req | input | refresh request, a pulse at least every 20 us |
-| vth | input | threshold above the baseline, referred to vssa (3.6 mV) |
+| vth | input | threshold above the baseline, referred to vssa (3.8 mV) |
 | vtest | input | injection step (53 mV for 160 aC) |
 | count_0 to count_11 | output | hit count |
 | hit | output | discriminator output |
@@ -67,15 +67,16 @@ integrator would read it.
 ## Frame timing
 
 Times after `clk` rises through half supply, from `signoff sim signoff/channel.toml phase --corner C`
-at commit 138de1f (schematic, with the CSA, shaper, discriminator and injector as loads). The frame
-is closed as one sum at ss_cold in the note "Frame hygiene", section "The frame at ss_cold".
+in the CI run at commit 68a1dc3 (schematic, with the CSA, shaper, discriminator and injector as
+loads). The frame is closed as one sum at ss_cold in the note "Frame hygiene", section "The frame
+at ss_cold".
 
 | Event | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| reset switch and shaper clamp close (`rst` rises) | 0.16 ns | 0.22 ns | 0.13 ns |
-| reset switch opens (`rst` falls) | 1.20 ns | 1.28 ns | 1.21 ns |
-| clamp opens (`clamp` falls) | 1.29 ns | 1.41 ns | 1.28 ns |
-| injection edge (`inj` rises, test mode) | 1.62 ns | 1.89 ns | 1.51 ns |
+| reset switch and shaper clamp close (`rst` rises) | 0.12 ns | 0.17 ns | 0.10 ns |
+| reset switch opens (`rst` falls) | 1.18 ns | 1.27 ns | 1.19 ns |
+| clamp opens (`clamp` falls) | 1.26 ns | 1.39 ns | 1.25 ns |
+| injection edge (`inj` rises, test mode) | 1.60 ns | 1.92 ns | 1.48 ns |
 | hit starts (bench phase, `hit_phase` in `benches/common.inc`) | 1.5 ns | 1.5 ns | 1.5 ns |
 
 The reset's width follows the clock's period and duty cycle, because the one-shot's delay node does
