@@ -467,7 +467,8 @@ def make_plots(work):
     lines += [f"lone {charge:g} aC on transistors: detected = {printed['detected']:g}, delay_ns = {printed['delay_ns']:g}"
               for charge, printed in lone.items()]
     model = summary["delay"]["model"]
-    lines += [f"lone {charge:g} aC in the model: delay_ns = {model[float(charge)]:.3f}" for charge in LONE_CHARGES_AC]
+    lines += [f"lone {charge:g} aC in the model: delay_ns = "
+              + ("none" if model[float(charge)] is None else f"{model[float(charge)]:.3f}") for charge in LONE_CHARGES_AC]
     lines.append(f"model detects from {summary['delay']['model_first_detected_ac']} aC")
     lines += [f"noise {corner}: density_nv_per_rthz_100mhz = {values['density_nv']:.4g}, noise_mv = {values['noise_mv']:g}"
               for corner, values in summary["noise"].items()]

@@ -295,8 +295,9 @@ R15 to R19 are the cases found in the second revision of the plan. The clamped f
 that revision in three points (an lvt reset switch, no output-side dummy, and the hit at 1.5 ns with
 the reset to 1.28 ns at ss_cold); a fresh review of the changed plan, given only the specification
 and the plan, found R20 to R22. The covering runs are ``signoff sim signoff/channel.toml BENCH
---corner C`` in the CI run at commit 68a1dc3, schematic front end and phase generator with the
-extracted discriminator core, unless a row says otherwise.
+--corner C`` in the CI run at commit 279ed9a, schematic front end and phase generator with the
+extracted discriminator core, unless a row says otherwise; the ``phase`` bench, which no row reads,
+is from commit 7b7e9a4 with the same circuits.
 
 .. list-table::
    :header-rows: 1

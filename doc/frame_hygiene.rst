@@ -29,7 +29,7 @@ Present figures
 ---------------
 
 Schematic front end and phase generator with the extracted discriminator core, from the CI run at
-commit 68a1dc3 (``frame_hygiene`` and ``charge``).
+commit 279ed9a (``frame_hygiene`` and ``charge``).
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,8 @@ The frame at ss_cold
 --------------------
 
 The frame was closed as one sum at ss_cold from measured figures (``phase``, ``frame_hygiene`` and
-``hits`` at ss_cold in the CI run at commit 68a1dc3, schematic with the extracted core):
+``hits`` at ss_cold, schematic with the extracted core; ``phase`` at commit 7b7e9a4, the others in
+the CI run at 279ed9a with the same circuits):
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +173,7 @@ Rows of the first frame
 Four project rows on the pending list were stated for the first frame's timing:
 
 - ``reset_end_ss`` is retired. Its 0.7 ns bound was the first plan's; the clamped frame ends the
-  reset at 1.28 ns at ss_cold by design, and the frame sum above holds it.
+  reset at 1.27 ns at ss_cold by design, and the frame sum above holds it.
 - ``pedestal_ff_hot`` is restated as ``pedestal_idle``. The idle pedestal is now +11.8 aC at tt,
   +25.2 aC at ss_cold and +8.3 aC at ff_hot, against the 6 aC that the hygiene row allows.
 - ``lone_delay_tt`` is retired. Its 2 ns bound was the first plan's; the frame sum leaves 3.3 ns

@@ -121,3 +121,19 @@ The discriminator stays at 85.8 uA and the power row at 390.9 uW after five reco
 today's speed needs either A1 at a lower current with larger load resistors and smaller fixed
 loads, which are inside the drawn core, or a first decision stage with a lower rest current whose
 trip is still matched by the baseline replica in pcp_bias.
+
+The clamped frame
+-----------------
+
+The clamped frame's phase generator makes the reset, the clamp and the injection edge from one
+one-shot, and the clamp's driver and its complement are new loads. In the CI run at commit 279ed9a
+the ``power`` bench reads 423.4 uW at tt: the CSA 100.7 uA, the discriminator 99.0 uA (A1
+27.4 uA, its copies 8.1 uA, A2 22.8 uA, the decision chain 40.7 uA), the phase generator 15.4 uA,
+the bias 4.0 uA and the logic 16.1 uA on vddd. The decision chain draws 14 uA more than on the
+first frame (40.7 against 27.3 uA); its cause has not been measured yet.
+
+The first cut of the phase generator drew 18.5 uA. Minimum drivers and complements, the hold device
+moved next to the supply and a clamp complement that waits on the reset's pull-down brought it to
+15.4 uA; the failure notes on the sink's order, a smaller sense current and the driver edges keep
+the attempts that broke the timing. About 6 uA is the charge of the switch gates themselves and
+3.8 uA the precharge of the sense node's sink, so the 10 uA budget needs a different sense stage.

@@ -67,8 +67,8 @@ integrator would read it.
 ## Frame timing
 
 Times after `clk` rises through half supply, from `signoff sim signoff/channel.toml phase --corner C`
-in the CI run at commit 68a1dc3 (schematic, with the CSA, shaper, discriminator and injector as
-loads). The frame is closed as one sum at ss_cold in the note "Frame hygiene", section "The frame
+at commit 7b7e9a4, whose circuits are those of the CI run at 279ed9a (schematic, with the CSA,
+shaper, discriminator and injector as loads). No row reads the phase bench, so CI does not run it. The frame is closed as one sum at ss_cold in the note "Frame hygiene", section "The frame
 at ss_cold".
 
 | Event | tt | ss_cold | ff_hot |
@@ -84,11 +84,12 @@ not settle within a frame. While `csa_hold` is high the reset and the clamp are 
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit c590db3, at
+Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit 279ed9a, at
 the corner where the row is worst (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C; ff_hot: 1.89 V, 70 C).
 "Extracted" marks a bench that simulates the discriminator core as extracted from its drawing, with
-the other blocks as schematic; "schematic" marks a bench without the discriminator. The noise bench
-loads the schematic front end with the discriminator whose core is extracted. The model row
+the other blocks as schematic; "schematic" marks a bench without the discriminator. The noise,
+charge and csa_loop benches load the schematic front end with the discriminator whose core is
+extracted. The model row
 compares the model with the channel whose core is extracted; the logic rows run the controller in
 Icarus and through the OpenROAD flow. Rows that are missed are listed in `signoff/pending`.
 
@@ -96,21 +97,21 @@ Icarus and through the OpenROAD flow. Rows that are missed are listed in `signof
 |---|---|---|---|---|---|
 | train_count_tt | 0 counts | 0 | tt | extracted | met |
 | single_hit | 1 fire | 1 | every corner | extracted | met |
-| burst_hits | 0 frames | 3 | ss_cold | extracted | missed (1 at tt, 2 at ff_hot) |
-| hit_delay | at most 4 ns | burst hits not fired | ss_cold | extracted | missed (4.15 ns at tt, 4.02 ns at ff_hot) |
-| threshold_half_peak | 0.48 to 0.52 | 0.497 | tt | extracted | met |
-| threshold_snr | at least 7 | 6.46 | ff_hot | extracted | missed (6.84 at tt, 7.54 at ss_cold) |
+| burst_hits | 0 frames | 0 | every corner | extracted | met |
+| hit_delay | at most 4 ns | 3.48 ns | ss_cold | extracted | met (3.17 ns at tt, 2.78 ns at ff_hot) |
+| threshold_half_peak | 0.48 to 0.52 | 0.503 | tt | extracted | met |
+| threshold_snr | at least 7 | 5.92 | ff_hot | extracted | missed (6.28 at tt, 6.92 at ss_cold) |
 | residual_offset | within 2 mV, 3 sigma of 30 samples | -1.11 mV | ff_hot | extracted | met |
 | offset_drift | within 1 mV | 0.156 mV | ff_hot, 70 C | extracted | met |
-| inject_count | 32 counts | 0 | ff_hot | extracted | missed (2 at tt and ss_cold) |
-| inject_none | 0 counts | 1 | ss_cold | extracted | missed (0 at tt and ff_hot) |
-| inject_charge | 144 to 176 aC | 159.1 aC | tt | schematic | met |
-| power | at most 360 uW | 390.7 uW | tt | extracted | missed |
-| csa_stability | at least 45 deg | 51.1 deg | ss_cold | schematic | met |
+| inject_count | 32 counts | 32 | every corner | extracted | met |
+| inject_none | 0 counts | 0 | every corner | extracted | met |
+| inject_charge | 144 to 176 aC | 159.9 aC | tt | extracted | met |
+| power | at most 360 uW | 423.4 uW | tt | extracted | missed |
+| csa_stability | at least 45 deg | 68.9 deg | ss_cold | extracted | met |
 | cmfb_stability | at least 45 deg | 51.7 deg | tt | extracted | met |
 | autozero_stability | at least 45 deg | 79.3 deg | ff_hot | extracted | met |
 | bias_startup | 0 to 10 us | 4.69 us | ss_cold, 100 us ramp | schematic | met |
-| model_qmin | within 15 % | +0.78 % (97.9 against 97.2 aC) | tt | model, extracted | met |
+| model_qmin | within 15 % | -1.13 % (112.8 against 114.1 aC) | tt | model, extracted | met |
 | logic_bench | 0 failures | 0 in 8000 frames | Icarus | logic | met |
 | logic_reset | 0 outputs | 0 | Icarus | logic | met |
 | flow_route | 0 violations | 0 | routed | flow | met |
@@ -129,21 +130,22 @@ The project's own rows keep cases of the design review (`doc/design_review.rst`)
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| idle_frames | 0 fires | 1 | tt, ss_cold | extracted | missed (0 at ff_hot) |
-| vdd_up_lone, vdd_up_burst, vdd_up_idle | 1, 0, 0 | 1, 1, 1 | tt | extracted | burst and idle missed |
-| vdd_down_lone, vdd_down_burst | 1, 0 | 1, 1 | tt | extracted | burst missed |
+| idle_frames | 0 fires | 0 | every corner | extracted | met |
+| vdd_up_lone, vdd_up_burst, vdd_up_idle | 1, 0, 0 | 1, 0, 0 | tt | extracted | met |
+| vdd_down_lone, vdd_down_burst | 1, 0 | 1, 0 | tt | extracted | met |
 | raised_vth_lone | 1 fire | 0 | ss_cold | extracted | missed (1 at tt and ff_hot) |
-| raised_vth_burst | 0 frames | 3 | ss_cold | extracted | missed (2 at tt and ff_hot) |
-| raised_vth_delay | at most 4 ns | burst hits not fired | every corner | extracted | missed |
+| raised_vth_burst | 0 frames | 1 | tt, ss_cold | extracted | missed (0 at ff_hot) |
+| raised_vth_delay | at most 4 ns | 4.03 ns | ss_cold | extracted | missed (3.71 ns at tt, 3.19 ns at ff_hot) |
 | autozero_from_cold | within 2 mV | 0.75 mV | ss_cold | extracted | met |
-| startup_lone, startup_burst, startup_idle | 1, 0, 0 | 1, 3, 1 | ss_cold | extracted | burst and idle missed |
-| frame_hygiene | within 0.5 mV | 15.9 mV | ss_cold | extracted | missed (11.7 mV at tt) |
-| pedestal_after_large | within 20 aC | +30.8 aC | tt | schematic | missed (+2.3 aC at ss_cold, +16.6 aC at ff_hot) |
+| startup_lone, startup_burst, startup_idle | 1, 0, 0 | 1, 0, 0 | ss_cold | extracted | met |
+| frame_hygiene | within 0.5 mV | 1.50 mV | ss_cold | extracted | missed (0.53 mV at tt, 0.85 mV at ff_hot) |
+| reset_residue | within 1.2 mV | 1.59 mV | tt | extracted | missed (1.07 mV at ss_cold, 0.53 mV at ff_hot) |
+| pedestal_after_large | within 20 aC | +17.4 aC | ss_cold | extracted | met |
 
 The planted faults are each caught in the same run: `ctrl_inj_en_reset` by logic_reset (1 unknown
 output), `ctrl_hit_gate_hold` by logic_bench (7620 failures), `csa_dummy_removed` by train_count_tt
-(23 counts), `inject_cap_doubled`, which also moves the model's injected charge, by inject_charge
-(293.6 aC), and the layout fault `disc_core_route_under_cap` by autozero_from_cold (3.77 mV at
+(-20 counts), `inject_cap_doubled`, which also moves the model's injected charge, by inject_charge
+(295.3 aC), and the layout fault `disc_core_route_under_cap` by autozero_from_cold (3.77 mV at
 ff_hot). `signoff run signoff/disc_core.toml` signs off the drawn core alone: zero DRC errors, LVS
 match, and the trip point after auto-zero of the extracted core with the rest of the discriminator
 schematic (row core_offset) within 0.02 mV at every corner.
