@@ -126,8 +126,8 @@ Attempts on the clamped frame
 -----------------------------
 
 Each attempt was judged by ``frame_hygiene`` at the three corners, then by ``hits`` and ``inject``
-at tt. Probes 1 and 2 drove the switch gates from ideal pulses in working copies that were not
-kept; attempt 3 is the product.
+at tt. Attempt 1 drove the switch gates from ideal pulses in a working copy, and attempt 2 ran
+copies of the deck with the CSA's cell edited; neither copy was kept. Attempt 3 is the product.
 
 #. Probe with the revision's parts: the reset from 0.05 to 1.2 ns, the clamp to 1.28 ns, a 1 um
    output-side dummy, the standard-threshold switch and the hit at 1.5 ns. The memory was gone
