@@ -105,9 +105,8 @@ noiseless), to 0.5 aC. It then finds it by bisection on the whole channel, with 
 core extracted, in ``benches/model_lone.sp`` from 40 to 160 aC to 2 aC, and prints
 ``qmin_error_pct``. The row ``model_qmin`` holds it within 15 % at typical.
 
-On the clamped frame the model bench reads 115.5 aC on the model against 123.4 aC on the
-transistors at tt, -6.4 % (``signoff sim signoff/channel.toml model --corner tt`` at commit
-db8c274, extracted core). The hit at 1.5 ns makes the bound a matter of time as well as of charge:
+On the clamped frame the model bench reads 112.8 aC on the model against 114.1 aC on the
+transistors at tt, -1.13 % (the CI run at commit 279ed9a, extracted core). The hit at 1.5 ns makes the bound a matter of time as well as of charge:
 a small hit crosses the threshold late and must still fire before the frame ends. The figures
 below are from the first frame.
 

@@ -10,4 +10,6 @@ opened reached the shaper as a step of about +3 mV, because the dip was fitted o
 from the reset's release, where most of it falls while the clamp still holds the shaper.
 
 With a clamp the dip now starts as the clamp opens, at what is left of it then, and the bench fits
-it from the clamp's release. ``model_qmin`` reads -6.4 % at tt (115.5 against 123.4 aC).
+it from the clamp's release. ``model_qmin`` then read -6.4 % at tt (115.5 against 123.4 aC,
+``signoff sim signoff/channel.toml model --corner tt`` at commit db8c274), and -1.13 % in the CI run
+at 279ed9a, after the phase generator's later changes.
