@@ -43,7 +43,7 @@ TYPICAL = "tt"
 # The noise bench also loads the shaper with it, but its row is an estimate from .noise on the
 # schematic front end, so it is tagged schematic.
 SOURCES = {
-    **dict.fromkeys(["train", "hits", "inject", "power", "hits_vdd_up", "hits_vdd_down", "hits_vth_raised",
+    **dict.fromkeys(["train", "hits", "inject", "inject_exit", "power", "hits_vdd_up", "hits_vdd_down", "hits_vth_raised",
                      "startup_into_reset", "hits_4ns", "disc_burst", "offset", "drift", "cmfb_loop", "az_loop",
                      "az_start", "frame_hygiene"], "extracted"),
     **dict.fromkeys(["noise", "charge", "csa_loop", "startup"], "schematic"),

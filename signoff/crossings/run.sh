@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# Runs each block's shortest bench once at every crossing and gathers what signoff printed.
+# Runs each block's shortest bench, and the whole channel's hit and test-mode benches, once at every
+# crossing, and gathers what signoff printed.
 set -u
 out=${1:-build/crossings}
 config=signoff/crossings/crossings.toml
-benches="csa_loop charge noise frame_hygiene disc_burst az_loop cmfb_loop phase startup ctrl"
+benches="csa_loop charge noise frame_hygiene disc_burst az_loop cmfb_loop phase startup ctrl hits inject inject_exit"
 corners="ss_hot_low ff_hot_low ff_cold_high ss_rc_low ff_rc_high"
 mkdir -p "$out"
 
