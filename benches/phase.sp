@@ -10,10 +10,10 @@ xbias vbp vbn vb vdda_loads 0 vdda_loads 0 pcp_bias
 
 * INPUTS
 * 200 MHz clock with 100 ps edges through 50 ohm, and controls through a logic cell's output resistance.
-* csa_hold is high for the frame of the 36 ns edge only, after the measured frames.
+* csa_hold is high for the frame of the 76 ns edge only, after the measured frames.
 vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 rclock clock_source clk 50
-vhold hold_source 0 pwl(0 0 36.3n 0 36.4n {vdd} 41.3n {vdd} 41.4n 0)
+vhold hold_source 0 pwl(0 0 76.3n 0 76.4n {vdd} 81.3n {vdd} 81.4n 0)
 rhold hold_source csa_hold 1k
 venable enable_source 0 {vdd}
 renable enable_source inj_en 1k
@@ -71,7 +71,7 @@ rfull full 0 1meg
 .save v(full) v(clk) v(csa_hold) v(rst) v(rst_b) v(clamp) v(clamp_b) v(inj) v(inj_b) v(azf) v(azf_b)
 + v(azr) v(azr_b) v(shaper_out) i(vphase)
 
-.tran 2p 46n
+.tran 2p 86n
 
 .control
 run
@@ -83,8 +83,15 @@ set high = "$&high"
 set low = "$&low"
 
 * RESET AND CLAMP
-* the frame of the 26 ns edge, five frames after start-up, and the next edge for the injection's return
-meas tran clock_edge when v(clk)=$half rise=6
+* The width lock starts from its gate at 0 V and settles within about eight frames, so the frame of
+* the 66 ns edge is measured, with the next edge for the injection's return. The 41 ns edge shows
+* how far the lock has come by the eighth frame.
+meas tran early_edge when v(clk)=$half rise=9
+let early_before = early_edge - 0.2n
+set early_before = "$&early_before"
+meas tran early_fall when v(rst)=$half fall=1 td=$early_before
+let reset_end_early_ns = (early_fall - early_edge) * 1e9
+meas tran clock_edge when v(clk)=$half rise=14
 let before = clock_edge - 0.2n
 set before = "$&before"
 meas tran rst_rise when v(rst)=$half rise=1 td=$before
@@ -124,12 +131,12 @@ let pair[1] = inj_b_rise - inj_fall
 let inject_pair_gap_ns = vecmin(pair) * 1e9
 
 * HOLD
-* Through the frame of the 36 ns edge rst and clamp stay high, their complements and inj low.
-meas tran hold_rst_min min v(rst) from=36.6n to=41.3n
-meas tran hold_clamp_min min v(clamp) from=36.6n to=41.3n
-meas tran hold_rst_b_max max v(rst_b) from=36.6n to=41.3n
-meas tran hold_clamp_b_max max v(clamp_b) from=36.6n to=41.3n
-meas tran hold_inj_max max v(inj) from=36.6n to=41.3n
+* Through the frame of the 76 ns edge rst and clamp stay high, their complements and inj low.
+meas tran hold_rst_min min v(rst) from=76.6n to=81.3n
+meas tran hold_clamp_min min v(clamp) from=76.6n to=81.3n
+meas tran hold_rst_b_max max v(rst_b) from=76.6n to=81.3n
+meas tran hold_clamp_b_max max v(clamp_b) from=76.6n to=81.3n
+meas tran hold_inj_max max v(inj) from=76.6n to=81.3n
 let hold_ok = (hold_rst_min gt $high) * (hold_clamp_min gt $high) * (hold_rst_b_max lt $low)
 let hold_ok = hold_ok * (hold_clamp_b_max lt $low) * (hold_inj_max lt $low)
 
@@ -151,10 +158,11 @@ let gaps[3] = ref_b_rise - ref_fall
 let az_gap_ns = vecmin(gaps) * 1e9
 
 * POWER
-* five whole frames after the auto-zero edges, with inj_en high
-meas tran supply_current avg i(vphase) from=10.5n to=35.5n
+* five whole frames once the lock has settled, with inj_en high
+meas tran supply_current avg i(vphase) from=45.5n to=70.5n
 let power_uw = -supply_current * v(full)[0] * 1e6
 
+echo "reset_end_early_ns = $&reset_end_early_ns"
 echo "reset_start_ns = $&reset_start_ns"
 echo "reset_end_ns = $&reset_end_ns"
 echo "reset_width_ns = $&reset_width_ns"

@@ -1,29 +1,50 @@
 .subckt pcp_phase clk csa_hold inj_en az_fb_in az_ref_in rst rst_b clamp clamp_b inj inj_b azf azf_b azr azr_b
 + vbp vbn vdda vssa
 * Logic devices are minimum size unless a comment says otherwise, to keep the switched charge down.
-* vbp is not used since the one-shot has no pfet current source.
 
-* LOCAL BIAS
-* The sink kicks its gate at every edge, so it hangs on a filtered copy of vbn.
-xrbn vbn vbn_local vssa sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
-xcbn vbn_local vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 20 ns with the resistor
+* WIDTH LOCK
+* The sink's gate sits on a charge pump that holds the reset at a fixed share of the clock period.
+* The pump steers xup into the gate while the start replica is low and into xdiode otherwise, and
+* xdn draws from the gate all the time, so in lock the reset lasts about 0.21 of the period. A longer
+* reset raises the gate and the stronger sink ends the next one sooner.
+* The replica is the start gate with csa_hold tied off, so the loop keeps running through a hold.
+xrap3 rap vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xap3
+xrap1 replica clk rap vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrap2 replica sense rap vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2 ps=2 $ as xap2
+xran1 replica clk ran vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xan1
+xran2 ran sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xran3 replica vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off, for the drain load of xan3
+xrbp replica_b replica vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrbn replica_b replica vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrcp replica_bb replica_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrcn replica_bb replica_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xup1 pump vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, 2 uA at tt
+xup2 pump vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+xup3 pump vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trims the share to 0.21; its own trend is a tenth of the ratio's
+xsteer sink_gate replica_bb pump vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so pump stays low enough for xup to stay saturated at ss_cold
+xdump dump replica_b pump vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xsteer
+xdiode dump dump vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the sink's gate level, so pump moves under 0.2 V at a switch-over
+xdn1 sink_gate vbn down vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two bias units in series: 0.455 of a unit within 1 % at every corner
+xdn2 down vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold sink_gate vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ with the sink's gate, locks to within 0.1 ns in eight frames from 0 V
 
 * DELAY
 * The clock charges the delay node through xrdelay, and its charge comes from the clock's driver.
 * The time constant is several times the clock's low phase, so the node swings between about 0.4 and
-* 1.4 V at tt and the width depends on the clock's period and duty cycle.
+* 1.4 V at tt. The lock holds the width to its share of the period whatever the duty cycle, as long
+* as the clock's high phase is longer.
 xrdelay clk delay vssa sky130_fd_pr__res_high_po w=0.35 l=180 $ 180 kohm, with xcdelay about 1 ns
 xcdelay delay vssa sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 5 fF, above the sense gate and the resistor's end
 
 * SENSE
 * sense is set high while the clock is low. With the clock high the sink pulls it down once the hvt
-* pfet can no longer carry the sink's current, and xsnap completes the fall. At the slow, cold corner
-* the hvt threshold is larger and the supply lower, which cancels the slower RC and logic.
+* pfet can no longer carry the sink's current, and xsnap completes the fall.
 * The clock switch stays below the sink. Above it, the sink's node would rest at ground and take a
 * share of sense at every edge, which ends the reset far too early at ss_cold.
 xpre sense clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsense sense delay vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, so its threshold carries the corner trend
-xsink sense vbn_local sink vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the reset width: 1 um less ends it about 0.1 ns later
+xsense sense delay vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt: the lock sets the sink's current, so the threshold only moves the sink's gate level
+xsink sense sink_gate sink vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its gate settles at 0.7 to 0.8 V at every corner, where xup stays saturated
 xsnap sense sense_b sink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsinkon sink clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsbp sense_b sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -33,7 +54,7 @@ xsbn sense_b sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * start = !((clk & sense) | csa_hold) is low from the clock edge until sense falls
 xap3 ap csa_hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ wide and next to the supply, so ap stays at vdda and start rises through one device
 xap1 start clk ap vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xap2 start sense ap vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2 ps=2 $ wider than minimum, which ends the reset about 35 ps sooner at tt
+xap2 start sense ap vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2 ps=2 $ wider than minimum; xrap2 copies it, so the lock times this gate
 xan1 start clk an vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ starts the reset at the clock edge
 xan2 an sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xan3 start csa_hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
