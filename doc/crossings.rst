@@ -3,9 +3,12 @@ Crossings
 
 The corners of CI take process, supply and temperature together (slow, 1.71 V and 0 C; fast, 1.89 V
 and 70 C). The specification's ranges also allow the crossings below, where a block can fail that
-passes at both corners. ``make crossings`` runs each block's shortest bench once at every crossing
-(``signoff/crossings/run.sh`` with ``signoff/crossings/crossings.toml``) and writes
-``build/crossings/summary.txt``. It is not part of CI.
+passes at both corners. ``make crossings`` runs each block's shortest bench, and the whole channel's
+``hits``, ``inject`` and ``inject_exit`` benches, once at every crossing (``signoff/crossings/run.sh``
+with ``signoff/crossings/crossings.toml``) and writes ``build/crossings/summary.txt``. It is not
+part of CI. The channel's rows hold at the crossings as at the corners, so the run judges them there
+too. ``inject_charge`` and ``threshold_half_peak`` are held at tt only, and their figures below are
+for information.
 
 .. list-table::
    :header-rows: 1
@@ -44,9 +47,9 @@ passes at both corners. ``make crossings`` runs each block's shortest bench once
 Results
 -------
 
-One run of ``make crossings`` at commit 3c7c140, schematic front end with the extracted
-discriminator core. Limits are the specification's and the project's rows; a figure without a row is
-printed for information.
+One run of ``make crossings`` at commit ecc9746, schematic front end and phase generator with the
+extracted discriminator core. Limits are the specification's and the project's rows. Misses are in
+bold.
 
 .. list-table::
    :header-rows: 1
@@ -58,95 +61,177 @@ printed for information.
      - ss_rc_low
      - ff_rc_high
    * - csa_loop, integrating margin (45 deg)
-     - 112.2
-     - 120.7
-     - no value
-     - 112.2
-     - no value
+     - 107.4
+     - 117.0
+     - **no value**
+     - 108.5
+     - **no value**
    * - csa_loop, reset margin (45 deg)
-     - 54.9
-     - 107.3
-     - no value
-     - **41.8**
-     - no value
+     - 69.0
+     - 122.5
+     - **no value**
+     - 52.1
+     - **no value**
    * - charge, injected charge (aC, row at tt only)
-     - 158.7
-     - 169.8
-     - 160.4
-     - 120.0
-     - 206.1
+     - 159.0
+     - 160.3
+     - 161.3
+     - 120.4
+     - 209.6
+   * - charge, idle pedestal (aC)
+     - 16.6
+     - 11.8
+     - 4.6
+     - 34.6
+     - -4.5
    * - charge, pedestal after 200 aC (20 aC)
-     - 0.0
-     - **-92.0**
-     - **-20.4**
-     - **-81.2**
-     - **-53.5**
+     - 4.9
+     - 1.0
+     - -2.1
+     - **32.0**
+     - **-23.9**
    * - noise, threshold over noise (7)
-     - **6.37**
-     - **6.87**
-     - 7.44
-     - **6.77**
-     - 7.14
+     - **5.85**
+     - **6.30**
+     - **6.82**
+     - **6.22**
+     - **6.55**
    * - frame_hygiene, worst excursion (0.5 mV)
-     - **17.1**
-     - **15.3**
-     - **11.5**
-     - **57.6**
-     - **12.6**
+     - **1.11**
+     - **1.38**
+     - **1.13**
+     - **2.47**
+     - **3.17**
+   * - frame_hygiene, CSA drift after 200 aC (1.2 mV)
+     - **1.46**
+     - **1.41**
+     - 0.90
+     - 0.52
+     - **1.72**
    * - disc_burst, worst delay (ns)
-     - 3.87
-     - 3.72
-     - 3.58
-     - 3.65
-     - 3.87
+     - 3.75
+     - 3.60
+     - 3.46
+     - 3.56
+     - 3.75
    * - az_loop, phase margin (45 deg)
-     - 80.7
+     - 80.9
      - 83.6
-     - 79.2
-     - 76.5
+     - 79.3
+     - 76.6
      - 84.5
    * - cmfb_loop, phase margin (45 deg)
-     - **43.1**
-     - **44.6**
-     - **41.0**
-     - **44.4**
-     - **43.7**
+     - 55.2
+     - 54.8
+     - 49.5
+     - 54.9
+     - 53.1
    * - phase, reset end (ns)
-     - 0.78
-     - 0.55
-     - 0.51
-     - 0.77
-     - 0.54
+     - 1.24
+     - 1.22
+     - 1.21
+     - 1.23
+     - 1.25
+   * - phase, clamp end (ns)
+     - 1.36
+     - 1.29
+     - 1.27
+     - 1.36
+     - 1.30
+   * - phase, reset end eight frames after start-up (ns)
+     - 1.25
+     - 1.24
+     - 1.25
+     - 1.24
+     - 1.35
    * - startup, settling after a 1 us ramp (us)
      - 1.08
      - 1.07
      - 1.04
      - 0.86
-     - 1.26
+     - 1.25
    * - ctrl, count error
      - 0
      - 0
      - 0
      - 0
      - 0
+   * - hits, lone hit's fires in its frame (1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - **0**
+   * - hits, wrong burst frames (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - **1**
+   * - hits, worst delay (4 ns)
+     - 3.15
+     - 3.17
+     - 3.20
+     - 2.55
+     - **4.12**
+   * - hits, fires in idle frames (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - **2**
+   * - hits, threshold over lone peak (row at tt only)
+     - 0.475
+     - 0.518
+     - 0.554
+     - 0.443
+     - 0.616
+   * - inject, count with injections (32)
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - inject, count without (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - inject_exit, count with injections (32)
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - inject_exit, count after test mode (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
-Misses in bold. Every block works at every crossing: the bias starts, the phase generator keeps its
-order, the logic counts and the discriminator fires the typed-in burst. The misses are:
+What holds at every crossing: the bias starts, the phase generator keeps its order and ends the
+reset 1.21 to 1.25 ns after the edge, the logic counts, the discriminator fires the typed-in burst,
+the auto-zero and CMFB loops have at least 49 deg, and the whole channel counts 32 injections and
+nothing after them in test mode, also when ``test_en`` falls with ``vtest`` held. The lone hit and
+the burst fire once in their frames within 4 ns at four crossings.
 
-- The CMFB loop's phase margin is 41 to 44.6 deg at every crossing, against 45 deg, while it is 49 to
-  51 deg at the three corners on the schematic core, with the crossover near 90 MHz in every case.
-  On the extracted core it then missed at the corners too, and the CMFB diode was widened
-  (doc/failures/cmfb_margin_extracted.rst, 52 to 54 deg at the corners). The crossings were not run
-  again after that change, so the case stays listed in ``signoff/pending`` as ``crossing_cmfb``.
-- The CSA's reset loop has 41.8 deg at ss_rc_low, and at ff_cold_high and ff_rc_high the bench finds
-  no crossover of the reset loop's gain in its sweep, so it prints no figure. A missing figure is a
-  failure, and the case is listed as ``crossing_csa_reset``.
-- The pedestal after a 200 aC hit reaches -92 aC, of the non-firing sign, at ff_hot_low. It is the
-  same trace of the reset as the ``pedestal_after_large`` row (doc/frame_hygiene.rst) and is listed
-  with it as ``crossing_pedestal``.
-- Threshold over noise is 6.4 to 6.9 at three crossings, as at the corners (``threshold_snr``).
-- The frame hygiene row misses everywhere, worst at ss_rc_low (57.6 mV after a 200 aC hit).
+The misses are:
 
-The injected charge moves with the capacitor corner (120 aC with low capacitance, 206 aC with high),
-because the test step is a voltage on a MIM capacitor while the reference of the bench is a current.
-The row holds it at typical only.
+- At ff_rc_high the lone hit fires 3.72 ns after its start, after the next edge, so its frame has no
+  fire and the next has one, and the third burst hit fires 4.12 ns after its start. The reset's
+  release leaves the shaper 2.8 mV low at the hit's start, and the discriminator is slower there.
+  Three recorded attempts did not mend it (the failure note on the reset width at the crossings),
+  and it is listed as ``crossing_hits``.
+- The CSA's reset loop has no crossover of its gain in the csa_loop bench's sweep at ff_cold_high and
+  ff_rc_high, so the bench prints no margin there, and a missing figure is a failure. It is listed
+  as ``crossing_csa_reset``.
+- The pedestal after a 200 aC hit is +32.0 aC at ss_rc_low and -23.9 aC at ff_rc_high against 20 aC.
+  It is the reset trace of the ``pedestal_after_large`` row and is listed as ``crossing_pedestal``.
+- Threshold over noise is 5.85 to 6.82, as at the corners (``threshold_snr``).
+- ``frame_hygiene`` misses at every crossing, worst at ff_rc_high (3.17 mV), and ``reset_residue`` at
+  ss_hot_low, ff_hot_low and ff_rc_high (up to 1.72 mV). Both rows are listed for the corners.
+
+The injected charge moves with the capacitor corner (120 aC with low capacitance, 210 aC with high),
+because the test step is a voltage on a MIM capacitor while the bench's reference is a current.

@@ -49,7 +49,7 @@ Ports
      - CSA input, to the PIN diode
    * - clk
      - input
-     - 200 MHz frame clock, vddd levels
+     - 200 MHz frame clock, vddd levels, running continuously
    * - rst_n
      - input
      - reset, low until the bias has settled and for at least 200 ns after
@@ -91,7 +91,7 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - Frame clock
-     - 200 MHz, 50 % duty, edges of 100 ps
+     - 200 MHz, 50 % duty, edges of 100 ps, running continuously
    * - Threshold vth
      - 3.8 mV, half the lone-hit peak at typical
    * - Test voltage vtest
@@ -117,14 +117,14 @@ Times are from the rising edge of ``clk``.
      - Time
    * - CSA reset and shaper clamp close
      - 0.12 ns after the edge at tt, 0.10 ns at ff_hot and 0.17 ns at ss_cold (``phase`` bench at
-       commit 7b7e9a4, whose circuits are those of the CI run at 279ed9a, schematic, with the CSA,
-       shaper, discriminator and injector as loads)
+       commit ecc9746, schematic, with the CSA, shaper, discriminator and injector as loads)
    * - CSA reset opens
-     - 1.18 ns at tt, 1.19 ns at ff_hot and 1.27 ns at ss_cold (the same run)
+     - 1.21 ns at tt, 1.18 ns at ff_hot and 1.26 ns at ss_cold (the same run), about 0.21 of the
+       clock period, to which the phase generator locks it
    * - Shaper clamp opens
-     - 1.26 ns at tt, 1.25 ns at ff_hot and 1.39 ns at ss_cold (the same run)
+     - 1.29 ns at tt, 1.24 ns at ff_hot and 1.38 ns at ss_cold (the same run)
    * - Injection edge
-     - 1.60 ns at tt, 1.48 ns at ff_hot and 1.92 ns at ss_cold, in test mode (the same run)
+     - 1.64 ns at tt, 1.47 ns at ff_hot and 1.91 ns at ss_cold, in test mode (the same run)
    * - Hit start, as the benches place it
      - 1.5 ns; a hit that starts while the clamp is closed loses the part of its charge that
        arrives before the clamp opens

@@ -271,20 +271,20 @@ Cases measured on the first cut and on the revision of the plan. The covering ru
    * - X1
      - The CMFB loop had 41 to 44.6 deg at the five crossings of the ranges, before L3's fix.
      - moderate
-     - The fix of L3; the crossings were not run again after it, so the case stays listed as
-       ``crossing_cmfb``.
-     - ``make crossings`` (doc/crossings.rst).
+     - The fix of L3.
+     - ``make crossings`` at commit ecc9746 (doc/crossings.rst): 49.5 to 55.2 deg.
    * - X2
      - The CSA's reset loop has 41.8 deg at ss_rc_low, and no crossover in the bench's sweep at
        ff_cold_high and ff_rc_high.
      - moderate
      - None yet; listed as ``crossing_csa_reset``.
-     - ``make crossings`` (doc/crossings.rst).
+     - ``make crossings`` at commit ecc9746: 52.1 deg at ss_rc_low, still no crossover at
+       ff_cold_high and ff_rc_high.
    * - X3
      - The pedestal after a 200 aC hit reaches -92 aC at ff_hot_low.
      - moderate
      - None yet, as F1; listed as ``crossing_pedestal``.
-     - ``make crossings`` (doc/crossings.rst).
+     - ``make crossings`` at commit ecc9746: +32.0 aC at ss_rc_low and -23.9 aC at ff_rc_high.
 
 The architecture did not change in that revision: the clamp and its phase were tried and not kept.
 
@@ -383,3 +383,80 @@ figures), the clamp's timing against the hit at ss_cold (0.3 ns of overlap would
 the signal), the phase generator's start-up (the delay node converges within two frames, inside
 the held frames), the leakage of the switches, the clamp's own mismatch (0.07 mV), the logic's
 sequences with ``hit`` held across an edge, and the power arithmetic (431 uW, 39.4 uA over).
+
+Review of the reset width lock
+------------------------------
+
+At the crossings of the specification's ranges the open-loop one-shot ended the reset 1.00 to
+1.82 ns after the edge (X4). The reset width is now locked to the clock period by a charge pump on
+the one-shot's sink. A fresh review of that change, given only the specification and the changed
+plan, found W1 to W7 by hand calculation, a Python model of the loop and ngspice probes of its own
+circuits. The covering runs are ``signoff sim signoff/crossings/crossings.toml BENCH --corner C`` at
+commit ecc9746, schematic with the extracted discriminator core, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it, and what it shows
+   * - X4
+     - At the crossings the reset ended 1.00 ns (ss_rc_low, test mode exit counted 33) and 1.82 ns
+       after the edge (ff_rc_high, after the hit).
+     - moderate
+     - Width locked to the clock period.
+     - ``inject_exit`` met; ``hits`` missed at ff_rc_high.
+   * - W1
+     - nfet steering switches whose source sits at the sink's gate have about 0.2 V of drive at
+       ss_cold, so the up current falls to half and the loop locks the reset about 1 ns long.
+     - serious
+     - lvt pfet steering switches, so the pump node stays near 1 V and the up mirror saturated.
+     - ``phase`` at ss_cold: the reset ends 1.26 ns after the edge.
+   * - W2
+     - Charge left on the pump node at each switch-over moves the lock point by -1.6 ns/V of the
+       gate's level, the same way as the open-loop error.
+     - serious
+     - The unused current goes to a diode near the gate's level, and a replica of the start gate
+       drives both switches through two inverters, so the pumped window ends with the reset.
+     - ``phase`` at the three corners and five crossings: the reset ends 1.18 to 1.26 ns after the
+       edge.
+   * - W3
+     - A long nfet for the down current moves its ratio to the up current by 6.5 % either way over
+       the corners.
+     - serious
+     - Two bias-unit nfets in series: 0.2255 to 0.2294 of the up current over all eight corners and
+       crossings (DC probe of the bias with the pump's mirrors).
+     - ``phase`` as for W2.
+   * - W4
+     - The ratio, the pump node and the reset's open-loop tail add to a 208 ps spread, against a
+       150 ps window.
+     - serious
+     - W1 to W3.
+     - ``phase`` as for W2: 80 ps over the eight.
+   * - W5
+     - From the sink's gate high, only the down current moves it, about 23 mV a frame at ss_cold,
+       so the lock takes hundreds of nanoseconds.
+     - moderate
+     - None beyond the datasheet's condition: ``rst_n`` low for 200 ns after the bias has settled.
+       At power-up the gate starts from 0 V, and the lock settles in about eight frames.
+     - ``phase``: 1.19 to 1.35 ns at the eighth frame from 0 V. A probe starting from the gate at
+       vdda read 0.70 and 1.12 ns at the eighth and thirteenth frames at ss_cold; it was not run
+       longer.
+   * - W6
+     - A gap in the clock lets the down current pull the gate low, so the first frames after it
+       have long resets.
+     - moderate
+     - ``clk`` must run continuously; the port table says so. After a stop the channel needs a new
+       ``rst_n`` sequence, and the lock settles as at power-up.
+     - Not run.
+   * - W7
+     - The lock draws about 4 uA more, and the reset is a share of the period, so a 4 ns frame
+       shortens it.
+     - minor
+     - None: 7.5 uA more in the phase generator, listed with ``power``; the 5 ns frame is the
+       specification's.
+     - ``power`` at tt: 440.3 uW, phase generator 22.9 uA. ``hits_4ns`` at tt: 4 wrong frames, as
+       before.

@@ -43,7 +43,7 @@ integrator would read it.
 | pcp_disc_core | `circuits/pcp_disc_core.spice`, `layout/pcp_disc_core.py` | two 1 pF IOS capacitors with T-switches and outer-plate switches, A1's input pair, cascodes and loads; drawn |
 | pcp_disc | `circuits/pcp_disc.spice` | the core, A1's tail and CMFB, A2, decision inverters, hit gating |
 | pcp_inject | `circuits/pcp_inject.spice` | 3 fF MIM and its switches |
-| pcp_phase | `circuits/pcp_phase.spice` | one-shot from an RC delay on the clock, reset and clamp pulses, injection edge, non-overlapping auto-zero phases and drivers |
+| pcp_phase | `circuits/pcp_phase.spice` | one-shot from an RC delay on the clock with its width locked to the clock period by a charge pump, reset and clamp pulses, injection edge, non-overlapping auto-zero phases and drivers |
 | pcp_bias | `circuits/pcp_bias.spice` | constant-gm reference with start-up, baseline replica powered during auto-zero, 2.3 pF on vb |
 | pcp_ctrl | `rtl/pcp_ctrl.sv` | reset and auto-zero sequence, injection enable, clock-gated 12-bit ripple counter |
 | pcp_channel | `circuits/pcp_channel.spice` | the channel, with wire-load estimates |
@@ -53,7 +53,7 @@ integrator would read it.
 | Port | Direction | Function |
 |---|---|---|
 | in | input | CSA input, to the PIN diode |
-| clk | input | 200 MHz frame clock, vddd levels |
+| clk | input | 200 MHz frame clock, vddd levels, running continuously |
 | rst_n | input | reset, low for at least 200 ns after the bias has settled |
 | test_en | input | test mode: one injection a frame |
 | az_req | input | refresh request, a pulse at least every 20 us |
@@ -67,20 +67,24 @@ integrator would read it.
 ## Frame timing
 
 Times after `clk` rises through half supply, from `signoff sim signoff/channel.toml phase --corner C`
-at commit 7b7e9a4, whose circuits are those of the CI run at 279ed9a (schematic, with the CSA,
-shaper, discriminator and injector as loads). No row reads the phase bench, so CI does not run it. The frame is closed as one sum at ss_cold in the note "Frame hygiene", section "The frame
-at ss_cold".
+at commit ecc9746 (schematic, with the CSA, shaper, discriminator and injector as loads). No row
+reads the phase bench, so CI does not run it. The frame is closed as one sum at ss_cold in the note
+"Frame hygiene", section "The frame at ss_cold".
 
 | Event | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | reset switch and shaper clamp close (`rst` rises) | 0.12 ns | 0.17 ns | 0.10 ns |
-| reset switch opens (`rst` falls) | 1.18 ns | 1.27 ns | 1.19 ns |
-| clamp opens (`clamp` falls) | 1.26 ns | 1.39 ns | 1.25 ns |
-| injection edge (`inj` rises, test mode) | 1.60 ns | 1.92 ns | 1.48 ns |
+| reset switch opens (`rst` falls) | 1.21 ns | 1.26 ns | 1.18 ns |
+| clamp opens (`clamp` falls) | 1.29 ns | 1.38 ns | 1.24 ns |
+| injection edge (`inj` rises, test mode) | 1.64 ns | 1.91 ns | 1.47 ns |
 | hit starts (bench phase, `hit_phase` in `benches/common.inc`) | 1.5 ns | 1.5 ns | 1.5 ns |
 
-The reset's width follows the clock's period and duty cycle, because the one-shot's delay node does
-not settle within a frame. While `csa_hold` is high the reset and the clamp are held closed.
+A charge pump on the one-shot's sink locks the reset's width to about 0.21 of the clock period,
+whatever the duty cycle, so the reset ends 1.21 to 1.25 ns after the edge at the crossings of the
+ranges as well (note "Crossings"). The lock starts from 0 V at power-up and settles within about
+eight frames, inside the time that `rst_n` is held low. A stopped clock lets it drift, so after a
+stop the channel needs a new `rst_n` sequence. While `csa_hold` is high the reset and the clamp are
+held closed.
 
 ## Results
 
