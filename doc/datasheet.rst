@@ -92,6 +92,8 @@ Operating conditions
      - 0 to 70 C
    * - Frame clock
      - 200 MHz, 50 % duty, edges of 100 ps, running continuously
+   * - Hit start
+     - 1.5 ns after the rising edge of ``clk``, the time at which the hit rows are met
    * - Threshold vth
      - 3.8 mV, half the lone-hit peak at typical
    * - Test voltage vtest
@@ -126,8 +128,11 @@ Times are from the rising edge of ``clk``.
    * - Injection edge
      - 1.64 ns at tt, 1.47 ns at ff_hot and 1.91 ns at ss_cold, in test mode (the same run)
    * - Hit start, as the benches place it
-     - 1.5 ns; a hit that starts while the clamp is closed loses the part of its charge that
-       arrives before the clamp opens
+     - 1.5 ns, the time at which the hit rows are met. A hit that starts while the clamp is closed
+       loses the part of its charge that arrives before the clamp opens, and one that starts late
+       is drained by the next reset. A hit that starts 3 ns after the edge is not counted at tt and
+       ss_cold, and one that starts 0.5 ns after it fires later than 4 ns after its start at
+       ss_cold (4.26 to 4.47 ns; ``hits`` with the hit moved, commit ecc9746, extracted)
    * - ``hit`` rises
      - 3.0 ns after a lone hit's start at tt, 2.75 ns at ff_hot and 3.34 ns at ss_cold (``hits`` in
        the CI run at 279ed9a, extracted)

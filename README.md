@@ -77,7 +77,7 @@ reads the phase bench, so CI does not run it. The frame is closed as one sum at 
 | reset switch opens (`rst` falls) | 1.21 ns | 1.26 ns | 1.18 ns |
 | clamp opens (`clamp` falls) | 1.29 ns | 1.38 ns | 1.24 ns |
 | injection edge (`inj` rises, test mode) | 1.64 ns | 1.91 ns | 1.47 ns |
-| hit starts (bench phase, `hit_phase` in `benches/common.inc`) | 1.5 ns | 1.5 ns | 1.5 ns |
+| hit starts, the time at which the hit rows are met (`hit_phase` in `benches/common.inc`); a hit that starts 3 ns after the edge is not counted at tt and ss_cold, and one that starts 0.5 ns after it fires later than 4 ns after its start at ss_cold (`hits` with the hit moved, commit ecc9746) | 1.5 ns | 1.5 ns | 1.5 ns |
 
 A charge pump on the one-shot's sink locks the reset's width to about 0.21 of the clock period,
 whatever the duty cycle, so the reset ends 1.21 to 1.25 ns after the edge at the crossings of the
