@@ -29,7 +29,7 @@ Present figures
 ---------------
 
 Schematic front end and phase generator with the extracted discriminator core, from the CI run at
-commit 279ed9a (``frame_hygiene`` and ``charge``).
+commit f5efaee (``frame_hygiene`` and ``charge``).
 
 .. list-table::
    :header-rows: 1
@@ -44,32 +44,32 @@ commit 279ed9a (``frame_hygiene`` and ``charge``).
      - Idle pedestal
      - Pedestal after 200 aC
    * - tt
-     - +0.53 mV
-     - -0.27 mV
-     - -0.25 mV
-     - -0.34 mV
-     - -1.59 mV
+     - +0.54 mV
+     - -0.46 mV
+     - -0.42 mV
+     - -0.51 mV
+     - -1.29 mV
      - 0.10 ns
-     - +11.8 aC
-     - +2.1 aC
+     - +13.8 aC
+     - +5.6 aC
    * - ss_cold
-     - -1.35 mV
-     - -1.50 mV
-     - +1.33 mV
-     - -1.50 mV
-     - -1.07 mV
-     - 0.12 ns
-     - +25.2 aC
-     - +17.4 aC
+     - -1.52 mV
+     - -1.57 mV
+     - +1.39 mV
+     - -1.54 mV
+     - -0.94 mV
+     - 0.11 ns
+     - +26.9 aC
+     - +18.6 aC
    * - ff_hot
      - -0.67 mV
-     - -0.82 mV
-     - -0.76 mV
-     - -0.85 mV
-     - -0.54 mV
+     - -0.81 mV
+     - -0.74 mV
+     - -0.84 mV
+     - -0.56 mV
      - 0.11 ns
-     - +8.3 aC
-     - +4.6 aC
+     - +6.4 aC
+     - +3.7 aC
 
 The first frame's figures were 11.7 to 15.9 mV. The memory of the last frame is now about as large
 as the reset's own release, which the idle frame after an idle frame shows alone. ``frame_hygiene``
@@ -79,8 +79,8 @@ The frame at ss_cold
 --------------------
 
 The frame was closed as one sum at ss_cold from measured figures (``phase``, ``frame_hygiene`` and
-``hits`` at ss_cold, schematic with the extracted core; ``phase`` at commit 7b7e9a4, the others in
-the CI run at 279ed9a with the same circuits):
+``hits`` at ss_cold, schematic with the extracted core; ``phase`` at commit ecc9746, the others in
+the CI run at f5efaee with the same circuits):
 
 .. list-table::
    :header-rows: 1
@@ -91,34 +91,35 @@ the CI run at 279ed9a with the same circuits):
    * - Reset switch closes (rst through half supply)
      - 0.17 ns
      - 0.17 ns
-   * - Reset conducts: about 9.5 loaded tau_r of 0.115 ns
-     - 1.27 ns
-     - 1.10 ns
+   * - Reset conducts: about 9.7 loaded tau_r of 0.112 ns
+     - 1.26 ns
+     - 1.09 ns
    * - Clamp opens
-     - 1.39 ns
+     - 1.38 ns
      - 0.12 ns
    * - Margin to the hit
      - 1.50 ns
-     - 0.11 ns
+     - 0.12 ns
    * - Hit to the shaper's threshold crossing, third burst hit
-     - 2.81 ns
-     - 1.31 ns
+     - 2.83 ns
+     - 1.33 ns
    * - Left to the discriminator
      - 4.80 ns
-     - 1.99 ns
+     - 1.97 ns
    * - Before the next edge
      - 5.00 ns
      - 0.20 ns
 
-The discriminator takes 2.16 to 2.17 ns at ss_cold, so the third burst hit fires 3.48 ns after its
-start, 0.02 ns before the next edge. ``burst_hits`` and ``idle_frames`` are met there, but without
-the 0.2 ns the sum keeps, and the discriminator must give back about 0.2 ns at ss_cold at about
-3.5 mV of overdrive. At tt the crossing comes 1.33 to 1.47 ns after the hit's start and the
-discriminator takes 1.68 to 1.70 ns, so every hit fires 3.00 to 3.17 ns after its start; at ff_hot
-2.75 to 2.78 ns.
+The discriminator takes 2.09 to 2.13 ns at ss_cold, so the third burst hit fires 3.43 ns after its
+start, 0.07 ns before the next edge. ``burst_hits`` and ``idle_frames`` are met there, but without
+the 0.2 ns the sum keeps, and the discriminator must give back about 0.15 ns at ss_cold at about
+3.5 mV of overdrive. At tt the crossing comes 1.33 to 1.45 ns after the hit's start and the
+discriminator takes 1.62 to 1.65 ns, so every hit fires 2.99 to 3.08 ns after its start; at ff_hot
+2.76 to 2.83 ns. The phase generator locks the reset's width to the clock period, so the first two
+rows hold at the crossings of the ranges as well (note "Crossings").
 
 The reset's tail is slower than its start. The fitted tau_r is the slowest part of the settling,
-and the residue after a 200 aC hit still reads 1.6 mV at the CSA output at tt after about ten of
+and the residue after a 200 aC hit still reads 1.3 mV at the CSA output at tt after about ten of
 them. A residue of 0.06 mV on the input, about 0.2 % of the hit's step at the input, is enough for
 that. A longer reset would push the clamp past the hit's phase at ss_cold.
 
@@ -173,9 +174,9 @@ Rows of the first frame
 Four project rows on the pending list were stated for the first frame's timing:
 
 - ``reset_end_ss`` is retired. Its 0.7 ns bound was the first plan's; the clamped frame ends the
-  reset at 1.27 ns at ss_cold by design, and the frame sum above holds it.
-- ``pedestal_ff_hot`` is restated as ``pedestal_idle``. The idle pedestal is now +11.8 aC at tt,
-  +25.2 aC at ss_cold and +8.3 aC at ff_hot, against the 6 aC that the hygiene row allows.
+  reset at 1.26 ns at ss_cold by design, and the frame sum above holds it.
+- ``pedestal_ff_hot`` is restated as ``pedestal_idle``. The idle pedestal is now +13.8 aC at tt,
+  +26.9 aC at ss_cold and +6.4 aC at ff_hot, against the 6 aC that the hygiene row allows.
 - ``lone_delay_tt`` is retired. Its 2 ns bound was the first plan's; the frame sum leaves 3.3 ns
   from the hit's start to 0.2 ns before the next edge, and the lone hit fires 3.00 ns after its
   start at tt.

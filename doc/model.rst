@@ -105,8 +105,8 @@ noiseless), to 0.5 aC. It then finds it by bisection on the whole channel, with 
 core extracted, in ``benches/model_lone.sp`` from 40 to 160 aC to 2 aC, and prints
 ``qmin_error_pct``. The row ``model_qmin`` holds it within 15 % at typical.
 
-On the clamped frame the model bench reads 112.8 aC on the model against 114.1 aC on the
-transistors at tt, -1.13 % (the CI run at commit 279ed9a, extracted core). The hit at 1.5 ns makes the bound a matter of time as well as of charge:
+With the reset width locked to the clock period the model bench reads 111.0 aC on the model
+against 115.9 aC on the transistors at tt, -4.29 % (the CI run at commit f5efaee, extracted core). The hit at 1.5 ns makes the bound a matter of time as well as of charge:
 a small hit crosses the threshold late and must still fire before the frame ends. The figures
 below are from the first frame.
 

@@ -137,3 +137,15 @@ moved next to the supply and a clamp complement that waits on the reset's pull-d
 15.4 uA; the failure notes on the sink's order, a smaller sense current and the driver edges keep
 the attempts that broke the timing. About 6 uA is the charge of the switch gates themselves and
 3.8 uA the precharge of the sense node's sink, so the 10 uA budget needs a different sense stage.
+
+The reset width's lock
+----------------------
+
+The phase generator now locks the reset's width to the clock period with a charge pump on the
+one-shot's sink (failure note "Reset width at the crossings"). In the CI run at commit f5efaee the
+``power`` bench reads 440.3 uW at tt: the CSA 101.8 uA, the discriminator 99.7 uA (the decision
+chain 40.8 uA), the phase generator 22.9 uA, the bias 4.0 uA and the logic 16.2 uA on vddd. The lock
+adds 7.5 uA to the phase generator. Its pump steers about 4.3 uA at all times, into the sink's gate
+or into the dump diode (a probe of the phase bench at tt), and the start replica with its two
+inverters takes most of the rest. Halving the pump's current and capacitor saved about 2 uA in the
+phase bench but left the lock slower and its spread wider, so it was not kept.

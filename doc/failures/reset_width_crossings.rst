@@ -33,8 +33,8 @@ commit ecc9746).
 Three points of the first plan of the lock failed in probes and were changed before it was
 committed. nfet steering switches ran out of gate drive at ss_cold and left the loop locked 0.5 ns
 long. A single long nfet for the down current moved its ratio to the up current by 6 % over the
-corners. Steering from the ungated pulse, instead of a replica of the start gate, left 0.21 to 0.40
-ns between the pumped window and the reset's end.
+corners. Steering from the ungated pulse, instead of a replica of the start gate, left 0.21 to
+0.40 ns between the pumped window and the reset's end.
 
 Hits at ff_rc_high
 ------------------
@@ -47,8 +47,8 @@ against 1.35 ns at ff_hot. The dip is as deep with the clamp at 1.86 ns as at 1.
 from the CSA's release, not from the clamp's timing.
 
 1. The lock as committed: lone hit 3.72 ns, burst up to 4.12 ns, the lone fire after the edge.
-2. The lock's share cut so that the reset ends 0.08 ns earlier (1.17 ns at ff_rc_high, trim device 5
-   um long): 3.71 to 4.09 ns, and at ss_cold a burst frame and an idle frame went wrong while
+2. The lock's share cut so that the reset ends 0.08 ns earlier (1.17 ns at ff_rc_high, trim device
+   5 um long): 3.71 to 4.09 ns, and at ss_cold a burst frame and an idle frame went wrong while
    ``reset_residue`` rose from 1.29 to 1.86 mV at tt. Left out.
 3. The rst_b driver's resistor at 4 um and at 7 um instead of 5 um, to rebalance the release: 3.73
    to 3.97 ns and 3.75 to 4.29 ns, with the lone fire still after the edge in both, while

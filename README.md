@@ -88,7 +88,7 @@ held closed.
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit 279ed9a, at
+Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit f5efaee, at
 the corner where the row is worst (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C; ff_hot: 1.89 V, 70 C).
 "Extracted" marks a bench that simulates the discriminator core as extracted from its drawing, with
 the other blocks as schematic; "schematic" marks a bench without the discriminator. The noise,
@@ -102,20 +102,20 @@ Icarus and through the OpenROAD flow. Rows that are missed are listed in `signof
 | train_count_tt | 0 counts | 0 | tt | extracted | met |
 | single_hit | 1 fire | 1 | every corner | extracted | met |
 | burst_hits | 0 frames | 0 | every corner | extracted | met |
-| hit_delay | at most 4 ns | 3.48 ns | ss_cold | extracted | met (3.17 ns at tt, 2.78 ns at ff_hot) |
+| hit_delay | at most 4 ns | 3.43 ns | ss_cold | extracted | met (3.08 ns at tt, 2.83 ns at ff_hot) |
 | threshold_half_peak | 0.48 to 0.52 | 0.503 | tt | extracted | met |
 | threshold_snr | at least 7 | 5.92 | ff_hot | extracted | missed (6.28 at tt, 6.92 at ss_cold) |
 | residual_offset | within 2 mV, 3 sigma of 30 samples | -1.11 mV | ff_hot | extracted | met |
 | offset_drift | within 1 mV | 0.156 mV | ff_hot, 70 C | extracted | met |
 | inject_count | 32 counts | 32 | every corner | extracted | met |
 | inject_none | 0 counts | 0 | every corner | extracted | met |
-| inject_charge | 144 to 176 aC | 159.9 aC | tt | extracted | met |
-| power | at most 360 uW | 423.4 uW | tt | extracted | missed |
+| inject_charge | 144 to 176 aC | 162.2 aC | tt | extracted | met |
+| power | at most 360 uW | 440.3 uW | tt | extracted | missed |
 | csa_stability | at least 45 deg | 68.9 deg | ss_cold | extracted | met |
 | cmfb_stability | at least 45 deg | 51.7 deg | tt | extracted | met |
 | autozero_stability | at least 45 deg | 79.3 deg | ff_hot | extracted | met |
 | bias_startup | 0 to 10 us | 4.69 us | ss_cold, 100 us ramp | schematic | met |
-| model_qmin | within 15 % | -1.13 % (112.8 against 114.1 aC) | tt | model, extracted | met |
+| model_qmin | within 15 % | -4.29 % (111.0 against 115.9 aC) | tt | model, extracted | met |
 | logic_bench | 0 failures | 0 in 8000 frames | Icarus | logic | met |
 | logic_reset | 0 outputs | 0 | Icarus | logic | met |
 | flow_route | 0 violations | 0 | routed | flow | met |
@@ -139,17 +139,18 @@ The project's own rows keep cases of the design review (`doc/design_review.rst`)
 | vdd_down_lone, vdd_down_burst | 1, 0 | 1, 0 | tt | extracted | met |
 | raised_vth_lone | 1 fire | 0 | ss_cold | extracted | missed (1 at tt and ff_hot) |
 | raised_vth_burst | 0 frames | 1 | tt, ss_cold | extracted | missed (0 at ff_hot) |
-| raised_vth_delay | at most 4 ns | 4.03 ns | ss_cold | extracted | missed (3.71 ns at tt, 3.19 ns at ff_hot) |
+| raised_vth_delay | at most 4 ns | 3.96 ns | ss_cold | extracted | met (3.68 ns at tt, 3.23 ns at ff_hot) |
+| exit_inject_count, exit_inject_none | 32, 0 counts | 32, 0 | every corner | extracted | met |
 | autozero_from_cold | within 2 mV | 0.75 mV | ss_cold | extracted | met |
 | startup_lone, startup_burst, startup_idle | 1, 0, 0 | 1, 0, 0 | ss_cold | extracted | met |
-| frame_hygiene | within 0.5 mV | 1.50 mV | ss_cold | extracted | missed (0.53 mV at tt, 0.85 mV at ff_hot) |
-| reset_residue | within 1.2 mV | 1.59 mV | tt | extracted | missed (1.07 mV at ss_cold, 0.53 mV at ff_hot) |
-| pedestal_after_large | within 20 aC | +17.4 aC | ss_cold | extracted | met |
+| frame_hygiene | within 0.5 mV | 1.57 mV | ss_cold | extracted | missed (0.54 mV at tt, 0.84 mV at ff_hot) |
+| reset_residue | within 1.2 mV | 1.29 mV | tt | extracted | missed (0.94 mV at ss_cold, 0.56 mV at ff_hot) |
+| pedestal_after_large | within 20 aC | +18.6 aC | ss_cold | extracted | met |
 
 The planted faults are each caught in the same run: `ctrl_inj_en_reset` by logic_reset (1 unknown
 output), `ctrl_hit_gate_hold` by logic_bench (7620 failures), `csa_dummy_removed` by train_count_tt
 (-20 counts), `inject_cap_doubled`, which also moves the model's injected charge, by inject_charge
-(295.3 aC), and the layout fault `disc_core_route_under_cap` by autozero_from_cold (3.77 mV at
+(298.0 aC), and the layout fault `disc_core_route_under_cap` by autozero_from_cold (3.77 mV at
 ff_hot). `signoff run signoff/disc_core.toml` signs off the drawn core alone: zero DRC errors, LVS
 match, and the trip point after auto-zero of the extracted core with the rest of the discriminator
 schematic (row core_offset) within 0.02 mV at every corner.
