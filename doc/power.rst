@@ -146,6 +146,6 @@ one-shot's sink (failure note "Reset width at the crossings"). In the CI run at 
 ``power`` bench reads 440.3 uW at tt: the CSA 101.8 uA, the discriminator 99.7 uA (the decision
 chain 40.8 uA), the phase generator 22.9 uA, the bias 4.0 uA and the logic 16.2 uA on vddd. The lock
 adds 7.5 uA to the phase generator. Its pump steers about 4.3 uA at all times, into the sink's gate
-or into the dump diode (a probe of the phase bench at tt), and the start replica with its two
+or into the dump diode (a probe of the phase bench at tt, schematic), and the start replica with its two
 inverters takes most of the rest. Halving the pump's current and capacitor saved about 2 uA in the
-phase bench but left the lock slower and its spread wider, so it was not kept.
+phase bench (schematic) but left the lock slower and its spread wider, so it was not kept.

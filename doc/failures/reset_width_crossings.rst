@@ -54,5 +54,9 @@ from the CSA's release, not from the clamp's timing.
    to 3.97 ns and 3.75 to 4.29 ns, with the lone fire still after the edge in both, while
    ``frame_hygiene`` rose to 0.92 and 1.09 mV at tt. Left out.
 
-The case stays listed as ``crossing_hits`` with the figures of attempt 1. Attempts 2 and 3 were
-``signoff sim signoff/crossings/crossings.toml`` runs of working copies, which are not kept.
+The case stays listed as ``crossing_hits`` with the figures of attempt 1. Attempts 2 and 3 ran on
+working copies, which are not kept.
+
+Every figure in this note is from ``signoff sim signoff/crossings/crossings.toml BENCH --corner C``
+on the schematic front end and phase generator with the discriminator core extracted. The probes
+of the lock's first plan ran the phase bench, schematic, on working copies that are not kept.
