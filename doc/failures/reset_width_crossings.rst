@@ -59,4 +59,5 @@ working copies, which are not kept.
 
 Every figure in this note is from ``signoff sim signoff/crossings/crossings.toml BENCH --corner C``
 on the schematic front end and phase generator with the discriminator core extracted. The probes
-of the lock's first plan ran the phase bench, schematic, on working copies that are not kept.
+of the lock's first plan ran the phase bench, schematic, and a DC deck of the bias with the pump's
+mirrors in plain ngspice with the kit's corner files, on working copies that are not kept.
