@@ -121,8 +121,10 @@ Second reading of the plan
      - serious
      - None yet. The threshold in ``hits_vth_raised`` is raised by the worst measured three-sigma
        offset (1.11 mV at ff_hot) plus the drift (under 0.06 mV).
-     - ``hits_vth_raised`` at every corner. The case holds: 1 wrong burst frame at tt and ff_hot,
-       3 at ss_cold, worst fired delay 4.48 ns at tt (rows ``raised_vth_*``, pending).
+     - ``hits_vth_raised`` at every corner (CI run at commit f5efaee): the lone hit fires after its
+       frame at ss_cold, and 1 burst frame is wrong at tt and ss_cold (rows ``raised_vth_*``,
+       pending). With the kit's mismatch in place of the raised threshold, samples lose lone and
+       burst hits at ss_cold and test-mode injections at ff_hot (S5).
    * - C3
      - The first auto-zero after power-up is too short to charge the storage plates from 0 V.
      - serious
@@ -171,6 +173,11 @@ Found while simulating
      - None yet. A shaper baseline restorer was tried and removed
        (``doc/failures/baseline_restorer.rst``).
      - ``inject``: 3 of 32 at tt (pending).
+   * - S5
+     - With mismatch, samples lose hits at ss_cold and injections at ff_hot.
+     - serious
+     - None: three attempts failed (failure note on counting under mismatch).
+     - ``hits``, ``inject``, 16 samples: 7 and 4 of 16 (``mismatch_*``, pending).
 
 Review of the first cut
 -----------------------
@@ -368,9 +375,11 @@ is from commit 7b7e9a4 with the same circuits.
        because it holds the shaper at vssa. At +1.5 sigma an idle channel fires; at -3 sigma the
        hit's crossing comes 0.4 to 0.9 ns later.
      - moderate
-     - None yet; a smaller switch and dummy pair cuts it as the root of its area, against the reset
-       loop's settling at ss_cold.
-     - None yet: the front end has no mismatch run. Listed as ``pedestal_mismatch``.
+     - None yet. A switch and dummy pair at half width lost more hits at ss_cold with mismatch
+       than the present pair (failure note on counting under mismatch).
+     - No run of the release charge alone; listed as ``pedestal_mismatch``. With the kit's
+       mismatch, samples lose lone and burst hits at ss_cold and test-mode injections at ff_hot
+       (S5).
    * - R22
      - The one-shot's delay node does not settle within a frame, so a 4 ns frame shortens the reset
        by about 0.12 ns and the clamp's next edge comes before the hit's fire.

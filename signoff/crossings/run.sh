@@ -9,13 +9,14 @@ corners="ss_hot_low ff_hot_low ff_cold_high ss_rc_low ff_rc_high"
 mkdir -p "$out"
 
 # RUNS
-# Four at a time, one thread and one folder each.
+# Four at a time, one thread and one folder each. --samples 0 leaves out the mismatch rows, which
+# belong to the three corners.
 for corner in $corners; do
   for bench in $benches; do
     echo "$bench $corner"
   done
 done | xargs -P 4 -n 2 sh -c \
-  'signoff sim '"$config"' "$0" --corner "$1" --out '"$out"'/"$0.$1" > '"$out"'/"$0.$1".log 2>&1; echo "exit $?" >> '"$out"'/"$0.$1".log'
+  'signoff sim '"$config"' "$0" --corner "$1" --samples 0 --out '"$out"'/"$0.$1" > '"$out"'/"$0.$1".log 2>&1; echo "exit $?" >> '"$out"'/"$0.$1".log'
 
 # SUMMARY
 status=0
