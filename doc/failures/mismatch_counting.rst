@@ -13,7 +13,10 @@ fixed seeds, the rows ``mismatch_*``), the channel loses hits at ss_cold and inj
   ff_hot sample 1 fires its lone hit 3.84 ns after its start and sample 16 a burst hit 3.58 ns
   after.
 - ``inject`` at ff_hot, where the injected charge is smallest: 0, 1, 27 and 0 counts for 32 in
-  samples 1, 6, 14 and 16. No sample counted in the 32 frames with nothing to inject.
+  samples 1, 6, 14 and 16. Sample 1 also counts 19 at tt and 31 at ss_cold. The shaper's peak after
+  an injection spreads from 3.55 to 7.36 mV over the samples at ff_hot (5.55 mV without mismatch)
+  and from 5.51 to 8.72 mV at tt (7.24 mV). No sample counted in the 32 frames with nothing to
+  inject.
 
 Cause, as measured
 ------------------
@@ -60,5 +63,6 @@ against a power row that is already missed.
 
 Every figure in this note is from ``signoff sim signoff/channel.toml BENCH --corner C --samples 16``
 on the schematic front end and phase generator with the discriminator core extracted, at commit
-fb536f0 with the rows added, or on the working copies named above. The bias and cascode levels are
+fb536f0 with the rows added, or on the working copies named above. The CI run at commit 5bdee70
+gave the same hit figures, and the test-mode figures at tt and ss_cold and the injection peaks. The bias and cascode levels are
 DC operating points of the same decks run with ngspice on copies of the runs' decks.

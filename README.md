@@ -88,7 +88,7 @@ held closed.
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit f5efaee, at
+Figures from `signoff run signoff/channel.toml` as run by `make check` in CI at commit 5bdee70, at
 the corner where the row is worst (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C; ff_hot: 1.89 V, 70 C).
 "Extracted" marks a bench that simulates the discriminator core as extracted from its drawing, with
 the other blocks as schematic; "schematic" marks a bench without the discriminator. The noise,
@@ -146,6 +146,11 @@ The project's own rows keep cases of the design review (`doc/design_review.rst`)
 | frame_hygiene | within 0.5 mV | 1.57 mV | ss_cold | extracted | missed (0.54 mV at tt, 0.84 mV at ff_hot) |
 | reset_residue | within 1.2 mV | 1.29 mV | tt | extracted | missed (0.94 mV at ss_cold, 0.56 mV at ff_hot) |
 | pedestal_after_large | within 20 aC | +18.6 aC | ss_cold | extracted | met |
+| mismatch_single_hit, 16 samples | 1 fire | 0 | every corner | extracted | missed in 7 samples at ss_cold, 2 at tt, 1 at ff_hot |
+| mismatch_burst_hits, 16 samples | 0 frames | up to 3 | every corner | extracted | missed in 7 samples at ss_cold, 3 at tt, 2 at ff_hot |
+| mismatch_hit_delay, 16 samples | at most 4 ns | no fire within 4 ns in 2 samples | ss_cold, tt | extracted | missed (3.84 ns at worst at ff_hot) |
+| mismatch_inject_count, 16 samples | 32 counts | 0 | ff_hot | extracted | missed in 4 samples at ff_hot, 1 at tt (19), 1 at ss_cold (31) |
+| mismatch_inject_none, 16 samples | 0 counts | 0 | every corner | extracted | met |
 
 The planted faults are each caught in the same run: `ctrl_inj_en_reset` by logic_reset (1 unknown
 output), `ctrl_hit_gate_hold` by logic_bench (7620 failures), `csa_dummy_removed` by train_count_tt
