@@ -9,9 +9,9 @@ fixed seeds, the rows ``mismatch_*``), the channel loses hits at ss_cold and inj
   3.82 ns after its start, after the next edge, in samples 2, 6, 9, 10 and 12, and not within 4 ns
   in samples 1 and 16, which also lose the burst.
 - ``hits`` at tt and ff_hot: 3 and 2 of the 16 samples go wrong. At tt samples 1 and 16 fire the
-  lone hit 4.10 and 4.00 ns after the hit's start, and sample 6 fires a burst hit 3.54 ns after its start,
-  after the next edge; at ff_hot sample 1 fires its lone hit 3.84 ns after its start and sample 16 a
-  burst hit 3.58 ns after.
+  lone hit 4.10 and 4.00 ns after the hit's start, and sample 6 fires a burst hit 3.54 ns after its
+  start, after the next edge; at ff_hot sample 1 fires its lone hit 3.84 ns after its start and
+  sample 16 a burst hit 3.58 ns after.
 - ``inject`` at ff_hot, where the injected charge is smallest: 0, 1, 27 and 0 counts for 32 in
   samples 1, 6, 14 and 16. Sample 1 also counts 19 at tt and 31 at ss_cold. The shaper's peak after
   an injection spreads from 3.55 to 7.36 mV over the samples at ff_hot (5.55 mV without mismatch)
