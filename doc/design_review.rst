@@ -177,7 +177,7 @@ Found while simulating
      - With mismatch, samples lose hits at ss_cold and injections at ff_hot.
      - serious
      - None: three attempts failed (failure note on counting under mismatch).
-     - ``hits``, ``inject``, 16 samples: 7 and 4 of 16 (``mismatch_*``, pending).
+     - CI at 5bdee70, extracted core: 7 and 4 of 16 samples (``mismatch_*``, pending).
 
 Review of the first cut
 -----------------------
