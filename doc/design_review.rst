@@ -174,7 +174,7 @@ Found while simulating
        (``doc/failures/baseline_restorer.rst``).
      - ``inject``: 3 of 32 at tt (pending).
    * - S5
-     - With mismatch, samples lose hits at ss_cold and injections at ff_hot.
+     - Mismatch samples lose hits at ss_cold, injections at ff_hot.
      - serious
      - None: three attempts failed (failure note on counting under mismatch).
      - CI at 5bdee70, extracted core: 7 and 4 of 16 samples (``mismatch_*``, pending).
